@@ -1,0 +1,319 @@
+# ------------------------------------------------------------------------------
+# channel.py : trimmed benches of the whole channel
+# ------------------------------------------------------------------------------
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from rathmo import measure, response, spice, trim, waveform  # noqa: E402
+
+PARENTS   = ["bpf_core", "bpf_section", "bias", "rathmo"]
+TRIM_TEMP = 27
+TRIM_VDD  = 1.8
+OUTPUT    = "v(xdut.o3p,xdut.o3n)"
+DRAW_NODE = "v(xdut.xs1.intp,xdut.xs1.intn)"
+SINE_HZ   = 118.0
+THD_HZ    = 120.0
+VDIFF     = 0.005
+
+
+# ------------------------------------------------------------------------------
+# Environment
+# ------------------------------------------------------------------------------
+
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SystemExit(f"channel bench needs {', '.join(missing)}: run it from signoff")
+    return {name: os.environ[name] for name in names}
+
+
+def header(env, temp, vdd):
+    """The sign-off header with its temperature and supply set."""
+    lines = []
+    for line in Path(env["SIGNOFF_HEADER"]).read_text().splitlines():
+        if line.startswith(".temp"):
+            line = f".temp {temp}"
+        elif line.startswith(".param vdd="):
+            line = f".param vdd={vdd}"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+# ------------------------------------------------------------------------------
+# Circuit
+# ------------------------------------------------------------------------------
+
+def bits(code, prefix, vdd):
+    """Trim pin sources, LSB first, levels from the supply."""
+    return "".join(f"V{prefix}{i} {prefix}{i} 0 {vdd if code >> i & 1 else 0}\n" for i in range(5))
+
+
+def circuit(env, vdd, f_code, g_code, signal, vdiff=0.0):
+    """The channel between its bench parts.
+
+    Every run of a sample uses this text with the same element order, so the
+    mismatch draw of the trim run and of the measurement run is the same.
+    """
+    cells = Path(env["SIGNOFF_NETLIST"]).read_text()
+    parents = "".join((ROOT / "cells" / f"{name}.spice").read_text() for name in PARENTS)
+    load = inverter()
+    return f"""{cells}
+{parents}
+{load}
+* supplies, reference and bench copy of vcm
+Vdd  vdd  0 {vdd}
+Vref aux  0 {vdd}
+Vld  vld  0 {vdd}
+Biref aux iref i={{10n*(temper+273.15)/300.15}}
+Ecm  cmb 0 vcm 0 1
+
+* lead resistance and threshold
+Bsp sp  0 v=v(cmb)+v(sig)/2+{vdiff / 2}
+Bsn sn  0 v=v(cmb)-v(sig)/2-{vdiff / 2}
+Rlp sp  inp 1k
+Rln sn  inn 1k
+Bthp thp 0 v=v(cmb)+0.1
+Bthn thn 0 v=v(cmb)-0.1
+
+* trim code
+{bits(f_code, "f", vdd)}{bits(g_code, "g", vdd)}
+Xdut inp inn thp thn iref f0 f1 f2 f3 f4 g0 g1 g2 g3 g4 sense vcm vdd 0 rathmo
+Xload sense 0 0 vld vld senseb sky130_fd_sc_hd__inv_1
+
+* signal
+{signal}
+.option gmin=1e-15
+"""
+
+
+def inverter():
+    """The kit's inverter that loads sense, unless the netlist holds it."""
+    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
+        "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    text = library.read_text()
+    start = text.index(".subckt sky130_fd_sc_hd__inv_1 ")
+    return text[start:text.index(".ends", start) + len(".ends")]
+
+
+def deck(env, temp, vdd, f_code, g_code, signal, control, vdiff=0.0):
+    return (f"rathmo channel bench\n{header(env, temp, vdd)}"
+            f"{circuit(env, vdd, f_code, g_code, signal, vdiff)}"
+            f".control\nset num_threads=1\n{control}\n.endc\n.end\n")
+
+
+def simulate(env, name, text):
+    folder = Path(env["SIGNOFF_DIR"])
+    found = spice.figures(spice.run(text, folder, name))
+    if "draw_measure_v" in found:
+        print(f"draw_measure_v = {found['draw_measure_v']:.9g}")
+    return found, folder
+
+
+def need(found, name, run):
+    if name not in found or not math.isfinite(found[name]):
+        raise SystemExit(f"{run}: no value for {name}")
+    return found[name]
+
+
+# ------------------------------------------------------------------------------
+# Trim at 27 C and 1.8 V
+# ------------------------------------------------------------------------------
+
+TONES = f"""op
+let draw = {DRAW_NODE}
+echo "draw_check = $&draw"
+ac lin 1 {trim.TONE_LOW_HZ} {trim.TONE_LOW_HZ}
+let gain = mag({OUTPUT})
+echo "gain_100 = $&gain"
+ac lin 1 {trim.TONE_HIGH_HZ} {trim.TONE_HIGH_HZ}
+let gain = mag({OUTPUT})
+echo "gain_140 = $&gain"
+"""
+
+
+def trimmed(env, signal="Vsig sig 0 dc 0 ac 1", vdiff=0.0):
+    start = trim.START_CODE
+    found, _ = simulate(env, "trim", deck(env, TRIM_TEMP, TRIM_VDD, start, start, signal,
+                                          TONES, vdiff))
+    gain_low = need(found, "gain_100", "trim")
+    gain_high = need(found, "gain_140", "trim")
+    f_code, g_code = trim.codes(gain_low, gain_high)
+    print(f"trim_gain_100 = {gain_low:.6g}")
+    print(f"trim_gain_140 = {gain_high:.6g}")
+    print(f"f_code = {f_code}")
+    print(f"g_code = {g_code}")
+    print(f"draw_trim_v = {need(found, 'draw_check', 'trim'):.9g}")
+    return f_code, g_code
+
+
+def draw_check(f_code, g_code, vdd):
+    """Operating point at the start code before the trimmed code is set."""
+    start = trim.START_CODE
+    lines = [f"alter v{p}{i} dc={vdd if start >> i & 1 else 0}" for p in "fg" for i in range(5)]
+    lines += ["op", f"let draw = {DRAW_NODE}", 'echo "draw_measure_v = $&draw"']
+    lines += [f"alter v{p}{i} dc={vdd if code >> i & 1 else 0}"
+              for p, code in (("f", f_code), ("g", g_code)) for i in range(5)]
+    return "\n".join(lines) + "\n"
+
+
+def corner(env):
+    return float(env["SIGNOFF_TEMP"]), float(env["SIGNOFF_VDD"])
+
+
+# ------------------------------------------------------------------------------
+# Benches
+# ------------------------------------------------------------------------------
+
+def ac(env, vdiff=VDIFF):
+    f_code, g_code = trimmed(env, vdiff=vdiff)
+    temp, vdd = corner(env)
+    control = draw_check(f_code, g_code, vdd) + f"""ac dec 50 1 10k
+let gain = mag({OUTPUT})
+wrdata ac.txt gain
+"""
+    simulate(env, "ac", deck(env, temp, vdd, f_code, g_code, "Vsig sig 0 dc 0 ac 1",
+                             control, vdiff))
+    data = np.loadtxt(Path(env["SIGNOFF_DIR"]) / "ac.txt")
+    band = measure.band(data[:, 0], data[:, 1])
+    print(f"f_low_hz = {band['f_low_hz']:.4g}")
+    print(f"f_high_hz = {band['f_high_hz']:.4g}")
+    print(f"gain_mid = {band['gain_mid']:.5g}")
+    print(f"f_peak_hz = {band['f_peak_hz']:.4g}")
+
+
+def detect(env):
+    f_code, g_code = trimmed(env)
+    temp, vdd = corner(env)
+    sensitivity = waveform.nominal_sensitivity()
+    spacing, first = 0.12, 0.06
+    pulses = [(first + spacing * i, scale * sensitivity, polarity)
+              for i, (scale, polarity) in enumerate([(0.5, +1), (0.5, -1), (1.5, +1), (1.5, -1)])]
+    stop = first + spacing * len(pulses)
+    source = f"Vsig sig 0 dc 0 {waveform.pwl(pulses, stop=stop)}"
+    control = draw_check(f_code, g_code, vdd) + f"""tran 20u {stop} 0 50u
+wrdata detect.txt v(sense)
+"""
+    simulate(env, "detect", deck(env, temp, vdd, f_code, g_code, source, control))
+    data = np.loadtxt(Path(env["SIGNOFF_DIR"]) / "detect.txt")
+    windows = [(start, start + spacing) for start, _, _ in pulses]
+    hits = measure.detections(data[:, 0], data[:, 1], windows, vdd)
+    low, high = hits[:2], hits[2:]
+    print(f"detected_0p5 = {sum(low) / len(low):.3g}")
+    print(f"detected_1p5 = {sum(high) / len(high):.3g}")
+    print(f"works = {int(all(high) and not any(low))}")
+
+
+def thd(env, vdiff=VDIFF):
+    f_code, g_code = trimmed(env, vdiff=vdiff)
+    temp, vdd = corner(env)
+    probe = draw_check(f_code, g_code, vdd) + f"""ac lin 1 {THD_HZ} {THD_HZ}
+let gain = mag({OUTPUT})
+echo "gain_120 = $&gain"
+"""
+    found, folder = simulate(env, "thd_gain", deck(env, temp, vdd, f_code, g_code,
+                                                   "Vsig sig 0 dc 0 ac 1", probe, vdiff))
+    amplitude = response.THRESHOLD_V / need(found, "gain_120", "thd_gain")
+    settle, cycles = 0.1, 4
+    stop = settle + cycles / THD_HZ
+    source = f"Vsig sig 0 dc 0 sin(0 {amplitude:.6g} {THD_HZ})"
+    control = f"""tran 10u {stop} 0 20u
+wrdata thd.txt {OUTPUT}
+"""
+    simulate(env, "thd", deck(env, temp, vdd, f_code, g_code, source, control, vdiff))
+    data = np.loadtxt(folder / "thd.txt")
+    print(f"input_uv = {amplitude * 1e6:.4g}")
+    print(f"output_mv = {measure.fundamental(data[:, 0], data[:, 1], THD_HZ, cycles) * 1e3:.4g}")
+    print(f"thd_pct = {measure.thd(data[:, 0], data[:, 1], THD_HZ, cycles):.4g}")
+
+
+def noise(env):
+    f_code, g_code = trimmed(env)
+    temp, vdd = corner(env)
+    control = draw_check(f_code, g_code, vdd) + f"""ac dec 50 1 10k
+let gain = mag({OUTPUT})
+wrdata noise_ac.txt gain
+noise v(xdut.o3p,xdut.o3n) vsig dec 20 1 1k
+setplot noise2
+echo "onoise_v = $&onoise_total"
+"""
+    found, folder = simulate(env, "noise", deck(env, temp, vdd, f_code, g_code,
+                                                "Vsig sig 0 dc 0 ac 1", control))
+    data = np.loadtxt(folder / "noise_ac.txt")
+    gain = measure.band(data[:, 0], data[:, 1])["gain_mid"]
+    output = need(found, "onoise_v", "noise")
+    print(f"onoise_uv = {output * 1e6:.4g}")
+    print(f"vin_rms_uv = {output / gain * 1e6:.4g}")
+
+
+def threshold(env):
+    f_code, g_code = trimmed(env)
+    temp, vdd = corner(env)
+    probe = draw_check(f_code, g_code, vdd) + f"""ac lin 1 {SINE_HZ} {SINE_HZ}
+let gain = mag({OUTPUT})
+echo "gain_118 = $&gain"
+"""
+    found, folder = simulate(env, "threshold_gain", deck(env, temp, vdd, f_code, g_code,
+                                                         "Vsig sig 0 dc 0 ac 1", probe))
+    estimate = response.THRESHOLD_V / need(found, "gain_118", "threshold_gain")
+    hold = 4 / SINE_HZ
+    coarse = estimate * np.arange(0.86, 1.141, 0.02)
+    low, high = search(env, "coarse", coarse, hold, temp, vdd, f_code, g_code)
+    fine = np.linspace(low, high, 9)
+    low, high = search(env, "fine", fine, hold, temp, vdd, f_code, g_code)
+    trip = (low + high) / 2
+    nominal = waveform.sine_threshold()
+    print(f"trip_uv = {trip * 1e6:.5g}")
+    print(f"err_pct = {(trip / nominal - 1) * 100:.4g}")
+
+
+def search(env, name, amplitudes, hold, temp, vdd, f_code, g_code):
+    settle = 0.04
+    steps = [0.0] + list(amplitudes)
+    holds = [settle] + [hold] * len(amplitudes)
+    starts = np.concatenate([[0.0], np.cumsum(holds)])
+    points = []
+    for start, stop, amplitude in zip(starts[:-1], starts[1:], steps):
+        points += [(start + (1e-6 if start else 0.0), amplitude), (stop, amplitude)]
+    pwl = " ".join(f"{t:.9g} {v:.9g}" for t, v in points)
+    source = f"Vamp amp 0 pwl({pwl})\nBsig sig 0 v=v(amp)*sin(2*pi*{SINE_HZ}*time)\n"
+    control = f"tran 20u {starts[-1]} 0 40u\nwrdata {name}.txt v(sense)\n"
+    simulate(env, name, deck(env, temp, vdd, f_code, g_code, source, control))
+    data = np.loadtxt(Path(env["SIGNOFF_DIR"]) / f"{name}.txt")
+    windows = list(zip(starts[1:-1], starts[2:]))
+    hits = measure.detections(data[:, 0], data[:, 1], windows, vdd)
+    measure.trip_amplitude(amplitudes, hits)
+    low = max(amplitude for amplitude, hit in zip(amplitudes, hits) if not hit)
+    high = min(amplitude for amplitude, hit in zip(amplitudes, hits) if hit)
+    return low, high
+
+
+def supply(env):
+    f_code, g_code = trimmed(env)
+    temp, vdd = corner(env)
+    control = draw_check(f_code, g_code, vdd) + """tran 50u 30m 0 100u
+meas tran idd avg i(vdd) from=20m to=30m
+let idd_na = -idd*1e9
+echo "idd_na = $&idd_na"
+"""
+    found, _ = simulate(env, "supply", deck(env, temp, vdd, f_code, g_code,
+                                            "Vsig sig 0 dc 0", control))
+    print(f"idd_na = {need(found, 'idd_na', 'supply'):.5g}")
+
+
+BENCHES = {"ac": ac, "detect": detect, "thd": thd, "noise": noise,
+           "threshold": threshold, "supply": supply}
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:
+        raise SystemExit(f"usage: channel.py {{{'|'.join(BENCHES)}}}")
+    BENCHES[sys.argv[1]](environment())

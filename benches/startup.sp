@@ -1,0 +1,124 @@
+rathmo start-up from a supply ramp
+* ------------------------------------------------------------------------------
+* startup.sp : supply ramp at F = 0 and 31, common modes against op
+* ------------------------------------------------------------------------------
+
+.include $ROOT/cells/bpf_core.spice
+.include $ROOT/cells/bpf_section.spice
+.include $ROOT/cells/bias.spice
+.include $ROOT/cells/rathmo.spice
+
+* supply ramp, reference following it
+Vdd  vdd 0 dc {vdd} pwl(0 0 1m {vdd})
+Biref vdd iref i={10n*(temper+273.15)/300.15*min(1, v(vdd)/{vdd})}
+
+* inputs biased from a copy of vcm through the leads, 5 mV apart
+Ecm  cmb 0 vcm 0 1
+Bsp  sp  0 v=v(cmb)+0.0025
+Bsn  sn  0 v=v(cmb)-0.0025
+Rlp  sp  inp 1k
+Rln  sn  inn 1k
+Bthp thp 0 v=v(cmb)+0.1
+Bthn thn 0 v=v(cmb)-0.1
+
+* trim code, F from the control block, G = 16
+Bf0 f0 0 v={fbit0}*v(vdd)
+Bf1 f1 0 v={fbit1}*v(vdd)
+Bf2 f2 0 v={fbit2}*v(vdd)
+Bf3 f3 0 v={fbit3}*v(vdd)
+Bf4 f4 0 v={fbit4}*v(vdd)
+Bg0 g0 0 v=0
+Bg1 g1 0 v=0
+Bg2 g2 0 v=0
+Bg3 g3 0 v=0
+Bg4 g4 0 v=v(vdd)
+.param fbit0=0 fbit1=0 fbit2=0 fbit3=0 fbit4=0
+
+Xdut inp inn thp thn iref f0 f1 f2 f3 f4 g0 g1 g2 g3 g4 sense vcm vdd 0 rathmo
+Xload sense 0 0 vdd vdd senseb sky130_fd_sc_hd__inv_1
+
+.option gmin=1e-15
+.save v(vcm) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.o3p) v(xdut.o3n)
++ v(xdut.xs1.intp) v(xdut.xs1.intn) v(xdut.xs2.intp) v(xdut.xs2.intn)
++ v(xdut.xs3.intp) v(xdut.xs3.intn)
+
+.control
+set num_threads=1
+let settle = 0
+let offset = 0
+let drift = 0
+foreach code 0 31
+  if $code = 31
+    alterparam fbit0=1
+    alterparam fbit1=1
+    alterparam fbit2=1
+    alterparam fbit3=1
+    alterparam fbit4=1
+    reset
+  end
+
+  * working state
+  op
+  let ref = vector(7)
+  let ref[0] = (v(xdut.o1p)+v(xdut.o1n))/2
+  let ref[1] = (v(xdut.o2p)+v(xdut.o2n))/2
+  let ref[2] = (v(xdut.o3p)+v(xdut.o3n))/2
+  let ref[3] = (v(xdut.xs1.intp)+v(xdut.xs1.intn))/2
+  let ref[4] = (v(xdut.xs2.intp)+v(xdut.xs2.intn))/2
+  let ref[5] = (v(xdut.xs3.intp)+v(xdut.xs3.intn))/2
+  let ref[6] = v(vcm)
+  let vcmop = v(vcm)
+  let k = 0
+  while k < 6
+    let error = abs(ref[k] - vcmop)
+    if error > offset
+      let offset = error
+    end
+    let k = k + 1
+  end
+
+  * ramp from zero
+  tran 20u 100m 0 50u uic
+  let cm = vector(6)
+  let k = 0
+  while k < 6
+    if k = 0
+      let wave = (v(xdut.o1p)+v(xdut.o1n))/2
+    end
+    if k = 1
+      let wave = (v(xdut.o2p)+v(xdut.o2n))/2
+    end
+    if k = 2
+      let wave = (v(xdut.o3p)+v(xdut.o3n))/2
+    end
+    if k = 3
+      let wave = (v(xdut.xs1.intp)+v(xdut.xs1.intn))/2
+    end
+    if k = 4
+      let wave = (v(xdut.xs2.intp)+v(xdut.xs2.intn))/2
+    end
+    if k = 5
+      let wave = (v(xdut.xs3.intp)+v(xdut.xs3.intn))/2
+    end
+    let outside = abs(wave - ref[k]) gt 0.02
+    let last = vecmax(time * outside)
+    if last > settle
+      let settle = last
+    end
+    let endpoint = length(wave) - 1
+    let miss = abs(wave[endpoint] - ref[k])
+    if miss > drift
+      let drift = miss
+    end
+    let k = k + 1
+  end
+end
+
+let settle_ms = settle * 1e3
+let end_offset_mv = drift * 1e3
+let op_cm_error_mv = offset * 1e3
+echo "settle_ms = $&settle_ms"
+echo "end_offset_mv = $&end_offset_mv"
+echo "op_cm_error_mv = $&op_cm_error_mv"
+.endc
+.end

@@ -1,0 +1,29 @@
+* ------------------------------------------------------------------------------
+* cmfb.spice : common-mode detector and load control
+* ------------------------------------------------------------------------------
+
+* Each side is compared with vcm in its own pair. The vcm halves are summed in
+* the PMOS diode at vctl, which the loads of every OTA on the node pair copy.
+* A pure differential swing leaves that sum unchanged.
+
+.subckt cmfb outp outn vcm vctl ib vdd vss
+
+* tail sources
+XMTA ta ib vss vss sky130_fd_pr__nfet_01v8 W=0.68 L=20 ad=0.20 as=0.20 pd=1.94 ps=1.94 $ 3.4 nA, 0.34 of the ibf diode
+XMTB tb ib vss vss sky130_fd_pr__nfet_01v8 W=0.68 L=20 ad=0.20 as=0.20 pd=1.94 ps=1.94 $ 3.4 nA, 0.34 of the ibf diode
+
+* detector pairs
+XMA1 vdd  outp ta vss sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ W/L 1, weak inversion
+XMA2 vctl vcm  ta vss sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ W/L 1, weak inversion
+XMB1 vdd  outn tb vss sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ W/L 1, weak inversion
+XMB2 vctl vcm  tb vss sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ W/L 1, weak inversion
+
+* load reference diode
+XMP vctl vctl vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 3.4 nA, unit master of every load
+
+* wire loads
+Cw_ta   ta   vss 2f
+Cw_tb   tb   vss 2f
+Cw_vctl vctl vss 10f
+
+.ends cmfb

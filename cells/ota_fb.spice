@@ -1,0 +1,41 @@
+* ------------------------------------------------------------------------------
+* ota_fb.spice : well-driven degenerated feedback transconductor
+* ------------------------------------------------------------------------------
+
+* The inputs drive the n-wells of a PMOS pair whose gates sit at vss. The well
+* couples to the channel with (n-1)/n, about 0.2, so the linear range is about
+* four times that of a gate-driven pair at the same k. Triode PMOS between the
+* sources, in parallel and each driven from one side, give the core
+* degeneration with k = 2.5.
+
+.subckt ota_fb inp inn outp outn vctl ib vdd vss
+
+* tail sources
+XMT1 sp  ib  vdd vdd sky130_fd_pr__pfet_01v8 W=2   L=20 ad=0.58 as=0.58 pd=4.58  ps=4.58 $ 3.4 nA, IC 0.15, 1:1 with the section's pb diode
+XMT2 sn  ib  vdd vdd sky130_fd_pr__pfet_01v8 W=2   L=20 ad=0.58 as=0.58 pd=4.58  ps=4.58 $ 3.4 nA, IC 0.15, 1:1 with the section's pb diode
+
+* well-driven pair
+XMI1 dp  vss sp  inp sky130_fd_pr__pfet_01v8 W=16  L=4  ad=4.64 as=4.64 pd=32.58 ps=32.58 $ W/L 4, IC 0.004, 64 um2 for offset
+XMI2 dn  vss sn  inn sky130_fd_pr__pfet_01v8 W=16  L=4  ad=4.64 as=4.64 pd=32.58 ps=32.58 $ W/L 4, IC 0.004, 64 um2 for offset
+
+* triode degeneration
+XMD1 sp  vss sn  inp sky130_fd_pr__pfet_01v8 W=6.4 L=4  ad=1.86 as=1.86 pd=13.38 ps=13.38 $ W/L 1.6, k = 2.5
+XMD2 sp  vss sn  inn sky130_fd_pr__pfet_01v8 W=6.4 L=4  ad=1.86 as=1.86 pd=13.38 ps=13.38 $ W/L 1.6, k = 2.5
+
+* output mirrors
+XMN1 dp  dp  vss vss sky130_fd_pr__nfet_01v8 W=2   L=20 ad=0.58 as=0.58 pd=4.58  ps=4.58 $ 3.4 nA, IC 0.07, long for mirror match
+XMN2 dn  dn  vss vss sky130_fd_pr__nfet_01v8 W=2   L=20 ad=0.58 as=0.58 pd=4.58  ps=4.58 $ 3.4 nA, IC 0.07, long for mirror match
+XMN3 outp dp vss vss sky130_fd_pr__nfet_01v8 W=2   L=20 ad=0.58 as=0.58 pd=4.58  ps=4.58 $ 1:1 copy to the output
+XMN4 outn dn vss vss sky130_fd_pr__nfet_01v8 W=2   L=20 ad=0.58 as=0.58 pd=4.58  ps=4.58 $ 1:1 copy to the output
+
+* common-mode controlled loads
+XML1 outp vctl vdd vdd sky130_fd_pr__pfet_01v8 W=2   L=10 ad=0.58 as=0.58 pd=4.58  ps=4.58 $ one cmfb diode unit, 3.4 nA
+XML2 outn vctl vdd vdd sky130_fd_pr__pfet_01v8 W=2   L=10 ad=0.58 as=0.58 pd=4.58  ps=4.58 $ one cmfb diode unit, 3.4 nA
+
+* wire loads
+Cw_sp  sp  vss 3f
+Cw_sn  sn  vss 3f
+Cw_dp  dp  vss 3f
+Cw_dn  dn  vss 3f
+
+.ends ota_fb

@@ -1,0 +1,102 @@
+# ------------------------------------------------------------------------------
+# spice.py : kit headers, ngspice runs and printed figures
+# ------------------------------------------------------------------------------
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+COMBINED = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
+
+CORNERS = {
+    "tt":        dict(process="tt", vdd=1.8, temp=27, rescap="typical"),
+    "slow_cold": dict(process="ss", vdd=1.6, temp=0,  rescap="high"),
+    "fast_hot":  dict(process="ff", vdd=2.0, temp=70, rescap="low"),
+}
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*([-+0-9.eEinfa]+)\s*$")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Headers
+# ------------------------------------------------------------------------------
+
+def header(process="tt", temp=27, vdd=1.8, rescap="typical", mismatch=False, seed=1):
+    """Model includes for own design runs, the same kit files that sign-off loads."""
+    rc = {"typical": "res_typical__cap_typical", "high": "res_high__cap_high",
+          "low": "res_low__cap_low"}[rescap]
+    level = {"typical": "nom", "high": "high", "low": "low"}[rescap]
+    lines = [f"* {process} {temp} C {vdd} V",
+             f".param MC_MM_SWITCH={1 if mismatch else 0}",
+             ".param MC_PR_SWITCH=0",
+             ".param corner_factor=1",
+             ".param process_mc_factor=1",
+             ".param mismatch_factor=1"]
+    continuous = COMBINED / "continuous"
+    for name in (f"parameters_fet_{process}", f"parameters_res_{level}",
+                 f"parameters_cap_{level}", "models_global", "models_fet",
+                 "models_bjt", "models_diodes", "models_resistors",
+                 "models_capacitors"):
+        lines.append(f".include {continuous / name}.spice")
+    lines += [f".include {COMBINED}/corners/{process}.spice",
+              f".include {COMBINED}/corners/{process}/specialized_cells.spice",
+              f".include {COMBINED}/rescap/{rc}.spice",
+              f".include {COMBINED}/rescap/{rc}__lin.spice",
+              f".option seed={seed}",
+              f".temp {temp}",
+              f".param vdd={vdd}"]
+    return "\n".join(lines) + "\n"
+
+
+def corner_header(name, **overrides):
+    settings = dict(CORNERS[name])
+    settings.update(overrides)
+    return header(**settings)
+
+
+def cell_includes(names):
+    return "".join(f".include {ROOT / 'cells' / name}.spice\n" for name in names)
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+def run(deck_text, folder, name="run", timeout=1800):
+    """Run one ngspice deck in batch mode; returns the log text."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text)
+    log = folder / f"{name}.log"
+    with open(log, "w") as out:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out,
+                                stderr=subprocess.STDOUT, timeout=timeout)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise SimulationError(f"ngspice failed on {deck}: see {log}")
+    for bad in ("Simulation interrupted", "doAnalyses:", "Timestep too small",
+                "no such vector", "could not find a valid modelname", "fatal",
+                "Error:", "Error on line", "is not available"):
+        if bad in text:
+            raise SimulationError(f"ngspice reported '{bad}' in {log}")
+    return text
+
+
+def figures(text):
+    """Every 'name = number' line of a log, last value wins."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                continue
+    return found
