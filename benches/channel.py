@@ -200,7 +200,7 @@ def detect(env):
     stop = first + spacing * len(pulses)
     source = f"Vsig sig 0 dc 0 {waveform.pwl(pulses, stop=stop)}"
     control = draw_check(f_code, g_code, vdd) + f"""tran 20u {stop} 0 50u
-wrdata detect.txt v(sense)
+wrdata detect.txt v(sense) v(sig) {OUTPUT}
 """
     simulate(env, "detect", deck(env, temp, vdd, f_code, g_code, source, control))
     data = np.loadtxt(Path(env["SIGNOFF_DIR"]) / "detect.txt")
@@ -264,10 +264,10 @@ echo "gain_118 = $&gain"
     found, folder = simulate(env, "threshold_gain", deck(env, temp, vdd, f_code, g_code,
                                                          "Vsig sig 0 dc 0 ac 1", probe))
     estimate = response.THRESHOLD_V / need(found, "gain_118", "threshold_gain")
-    hold = 4 / SINE_HZ
-    coarse = estimate * np.arange(0.86, 1.141, 0.02)
+    hold = 3 / SINE_HZ
+    coarse = estimate * np.linspace(0.9, 1.1, 9)
     low, high = search(env, "coarse", coarse, hold, temp, vdd, f_code, g_code)
-    fine = np.linspace(low, high, 9)
+    fine = np.linspace(low, high, 7)[1:-1]
     low, high = search(env, "fine", fine, hold, temp, vdd, f_code, g_code)
     trip = (low + high) / 2
     nominal = waveform.sine_threshold()
@@ -276,19 +276,22 @@ echo "gain_118 = $&gain"
 
 
 def search(env, name, amplitudes, hold, temp, vdd, f_code, g_code):
-    settle = 0.04
-    steps = [0.0] + list(amplitudes)
-    holds = [settle] + [hold] * len(amplitudes)
-    starts = np.concatenate([[0.0], np.cumsum(holds)])
-    points = []
-    for start, stop, amplitude in zip(starts[:-1], starts[1:], steps):
-        points += [(start + (1e-6 if start else 0.0), amplitude), (stop, amplitude)]
+    """Sense over a staircase of sine amplitudes, stepped at zero crossings.
+
+    The amplitude ramps up to its first step over the settling time, because a
+    sine switched on at full amplitude overshoots in the band-pass envelope.
+    """
+    settle = 5 / SINE_HZ
+    starts = settle + hold * np.arange(len(amplitudes) + 1)
+    points = [(0.0, 0.0)]
+    for start, stop, amplitude in zip(starts[:-1], starts[1:], amplitudes):
+        points += [(start + (1e-6 if len(points) > 1 else 0.0), amplitude), (stop, amplitude)]
     pwl = " ".join(f"{t:.9g} {v:.9g}" for t, v in points)
     source = f"Vamp amp 0 pwl({pwl})\nBsig sig 0 v=v(amp)*sin(2*pi*{SINE_HZ}*time)\n"
-    control = f"tran 20u {starts[-1]} 0 40u\nwrdata {name}.txt v(sense)\n"
+    control = f"tran 20u {starts[-1] + 1e-3} 0 50u\nwrdata {name}.txt v(sense)\n"
     simulate(env, name, deck(env, temp, vdd, f_code, g_code, source, control))
     data = np.loadtxt(Path(env["SIGNOFF_DIR"]) / f"{name}.txt")
-    windows = list(zip(starts[1:-1], starts[2:]))
+    windows = list(zip(starts[:-1], starts[1:]))
     hits = measure.detections(data[:, 0], data[:, 1], windows, vdd)
     measure.trip_amplitude(amplitudes, hits)
     low = max(amplitude for amplitude, hit in zip(amplitudes, hits) if not hit)

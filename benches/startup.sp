@@ -45,8 +45,8 @@ Xload sense 0 0 vdd vdd senseb sky130_fd_sc_hd__inv_1
 .control
 set num_threads=1
 let settle = 0
-let offset = 0
 let drift = 0
+let offset = 0
 foreach code 0 31
   if $code = 31
     alterparam fbit0=1
@@ -57,60 +57,101 @@ foreach code 0 31
     reset
   end
 
-  * working state
+  * working state, held in variables across plots
   op
-  let ref = vector(7)
-  let ref[0] = (v(xdut.o1p)+v(xdut.o1n))/2
-  let ref[1] = (v(xdut.o2p)+v(xdut.o2n))/2
-  let ref[2] = (v(xdut.o3p)+v(xdut.o3n))/2
-  let ref[3] = (v(xdut.xs1.intp)+v(xdut.xs1.intn))/2
-  let ref[4] = (v(xdut.xs2.intp)+v(xdut.xs2.intn))/2
-  let ref[5] = (v(xdut.xs3.intp)+v(xdut.xs3.intn))/2
-  let ref[6] = v(vcm)
   let vcmop = v(vcm)
-  let k = 0
-  while k < 6
-    let error = abs(ref[k] - vcmop)
-    if error > offset
-      let offset = error
-    end
-    let k = k + 1
+  let level = (v(xdut.o1p)+v(xdut.o1n))/2
+  set ref0 = "$&level"
+  let error = abs(level - vcmop)
+  if error > offset
+    let offset = error
+  end
+  let level = (v(xdut.o2p)+v(xdut.o2n))/2
+  set ref1 = "$&level"
+  let error = abs(level - vcmop)
+  if error > offset
+    let offset = error
+  end
+  let level = (v(xdut.o3p)+v(xdut.o3n))/2
+  set ref2 = "$&level"
+  let error = abs(level - vcmop)
+  if error > offset
+    let offset = error
+  end
+  let level = (v(xdut.xs1.intp)+v(xdut.xs1.intn))/2
+  set ref3 = "$&level"
+  let error = abs(level - vcmop)
+  if error > offset
+    let offset = error
+  end
+  let level = (v(xdut.xs2.intp)+v(xdut.xs2.intn))/2
+  set ref4 = "$&level"
+  let error = abs(level - vcmop)
+  if error > offset
+    let offset = error
+  end
+  let level = (v(xdut.xs3.intp)+v(xdut.xs3.intn))/2
+  set ref5 = "$&level"
+  let error = abs(level - vcmop)
+  if error > offset
+    let offset = error
   end
 
   * ramp from zero
   tran 20u 100m 0 50u uic
-  let cm = vector(6)
-  let k = 0
-  while k < 6
-    if k = 0
-      let wave = (v(xdut.o1p)+v(xdut.o1n))/2
-    end
-    if k = 1
-      let wave = (v(xdut.o2p)+v(xdut.o2n))/2
-    end
-    if k = 2
-      let wave = (v(xdut.o3p)+v(xdut.o3n))/2
-    end
-    if k = 3
-      let wave = (v(xdut.xs1.intp)+v(xdut.xs1.intn))/2
-    end
-    if k = 4
-      let wave = (v(xdut.xs2.intp)+v(xdut.xs2.intn))/2
-    end
-    if k = 5
-      let wave = (v(xdut.xs3.intp)+v(xdut.xs3.intn))/2
-    end
-    let outside = abs(wave - ref[k]) gt 0.02
-    let last = vecmax(time * outside)
-    if last > settle
-      let settle = last
-    end
-    let endpoint = length(wave) - 1
-    let miss = abs(wave[endpoint] - ref[k])
-    if miss > drift
-      let drift = miss
-    end
-    let k = k + 1
+  let wave = (v(xdut.o1p)+v(xdut.o1n))/2
+  let last = vecmax(time * (abs(wave - $ref0) gt 0.02))
+  let miss = abs(wave[length(wave) - 1] - $ref0)
+  if last > settle
+    let settle = last
+  end
+  if miss > drift
+    let drift = miss
+  end
+  let wave = (v(xdut.o2p)+v(xdut.o2n))/2
+  let last = vecmax(time * (abs(wave - $ref1) gt 0.02))
+  let miss = abs(wave[length(wave) - 1] - $ref1)
+  if last > settle
+    let settle = last
+  end
+  if miss > drift
+    let drift = miss
+  end
+  let wave = (v(xdut.o3p)+v(xdut.o3n))/2
+  let last = vecmax(time * (abs(wave - $ref2) gt 0.02))
+  let miss = abs(wave[length(wave) - 1] - $ref2)
+  if last > settle
+    let settle = last
+  end
+  if miss > drift
+    let drift = miss
+  end
+  let wave = (v(xdut.xs1.intp)+v(xdut.xs1.intn))/2
+  let last = vecmax(time * (abs(wave - $ref3) gt 0.02))
+  let miss = abs(wave[length(wave) - 1] - $ref3)
+  if last > settle
+    let settle = last
+  end
+  if miss > drift
+    let drift = miss
+  end
+  let wave = (v(xdut.xs2.intp)+v(xdut.xs2.intn))/2
+  let last = vecmax(time * (abs(wave - $ref4) gt 0.02))
+  let miss = abs(wave[length(wave) - 1] - $ref4)
+  if last > settle
+    let settle = last
+  end
+  if miss > drift
+    let drift = miss
+  end
+  let wave = (v(xdut.xs3.intp)+v(xdut.xs3.intn))/2
+  let last = vecmax(time * (abs(wave - $ref5) gt 0.02))
+  let miss = abs(wave[length(wave) - 1] - $ref5)
+  if last > settle
+    let settle = last
+  end
+  if miss > drift
+    let drift = miss
   end
 end
 
