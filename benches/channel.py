@@ -265,11 +265,12 @@ echo "gain_118 = $&gain"
                                                          "Vsig sig 0 dc 0 ac 1", probe))
     estimate = response.THRESHOLD_V / need(found, "gain_118", "threshold_gain")
     hold = 3 / SINE_HZ
-    coarse = estimate * np.linspace(0.9, 1.1, 9)
-    low, high = search(env, "coarse", coarse, hold, temp, vdd, f_code, g_code)
-    fine = np.linspace(low, high, 7)[1:-1]
-    low, high = search(env, "fine", fine, hold, temp, vdd, f_code, g_code)
-    trip = (low + high) / 2
+    coarse = estimate * np.linspace(0.75, 1.35, 13)
+    hits = search(env, "coarse", coarse, hold, temp, vdd, f_code, g_code)
+    low, high = bracket(coarse, hits)
+    fine = np.linspace(low, high, 11)[1:-1]
+    hits = search(env, "fine", fine, hold, temp, vdd, f_code, g_code)
+    trip = measure.trip_amplitude([low, *fine, high], [False, *hits, True])
     nominal = waveform.sine_threshold()
     print(f"trip_uv = {trip * 1e6:.5g}")
     print(f"err_pct = {(trip / nominal - 1) * 100:.4g}")
@@ -292,7 +293,11 @@ def search(env, name, amplitudes, hold, temp, vdd, f_code, g_code):
     simulate(env, name, deck(env, temp, vdd, f_code, g_code, source, control))
     data = np.loadtxt(Path(env["SIGNOFF_DIR"]) / f"{name}.txt")
     windows = list(zip(starts[:-1], starts[1:]))
-    hits = measure.detections(data[:, 0], data[:, 1], windows, vdd)
+    return measure.detections(data[:, 0], data[:, 1], windows, vdd)
+
+
+def bracket(amplitudes, hits):
+    """Largest miss and smallest detection of a monotonic search record."""
     measure.trip_amplitude(amplitudes, hits)
     low = max(amplitude for amplitude, hit in zip(amplitudes, hits) if not hit)
     high = min(amplitude for amplitude, hit in zip(amplitudes, hits) if hit)
