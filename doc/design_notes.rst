@@ -67,3 +67,87 @@ cycles, and each step starts at a zero crossing.
 Vectors made in the control block belong to the plot that was current, so the
 operating-point references of the start-up deck were lost once the transient
 ran. They are held in control variables instead.
+
+1.8 Comparator
+--------------
+
+- The rising trip sat 0.7 to 0.9 mV high, because a pfet of W = 1 um,
+  L = 5 um carries 3.4 times the current of the load at the same VSG. The
+  second-stage PMOS is sized against the load in simulation (W = 0.5 um,
+  L = 6 um against W = 12 um, L = 15 um).
+- The first version had a delay of 176 us, set by about 50 fF on a 2.4 GOhm
+  node. A load of lower VSG lets a 3 um2 second stage carry the current, and
+  the tails were raised from 3 nA to 4 nA. The delay is now 52 us to 56 us.
+- With the input common mode 50 mV off vcm the trip moved by 2 mV, because
+  the two tails sat 160 mV apart in drain voltage. The tail of pair B is drawn
+  1.9% wider, which leaves 0.6 mV to 1.5 mV.
+- The hysteresis device of W = 0.8 um, L = 16 um carried 0.31 nA instead of
+  0.8 nA (narrow-width loss). It is now W = 2 um.
+- A weak-inversion pfet of W = 1 um to 3 um carries about 1.5 nA whatever its
+  width, so the starved buffer's pull-up limit is six copies of one unit.
+- The design bench came up with ``out`` high inside the hysteresis band. It
+  now settles at zero input first.
+
+1.9 Bias and trim DACs
+----------------------
+
+- W = 0.42 um at L = 20 um stops the simulation at ss ("Pclm is not
+  positive"). NMOS are at least 0.5 um and PMOS at least 2 um wide at that
+  length.
+- Ratios across model bins or stack depths were far off: a PMOS of W = 4 um
+  against W = 2 um gave 0.70 of the ratio (ibc 35% low), and a five-deep NMOS
+  stack carried 1.19 times its share (f0 LSB 15% to 20% low). NMOS ratios now
+  stay within the W of 7 um and more bin, PMOS ratios are made by counting
+  identical stacks.
+- Uncascoded weak-inversion NMOS mirrors moved 11%/V with drain voltage, which
+  would move the gain by 3.6% over supply. Every sink now has a low-voltage
+  cascode.
+- The first cascode bias left the bottom devices at 40 mV to 77 mV, in triode,
+  with 10% ratio errors. The bias diode is now a stack of ten, which places
+  that node at 0.10 V to 0.14 V.
+- The block held its all-off state for 100 ms at tt and for ever at slow_cold.
+  A start-up device now lifts the cascode bias, and the channel starts in
+  21 ms at tt.
+- Switches weighted with their bit leaked about 0.14 LSB through their drains.
+  Each bit has one minimum switch.
+- vcm from threshold-based diode stacks spread by 0.1 V to 0.17 V over the
+  corners. It now comes from a PMOS diode with its n-well on vdd.
+
+1.10 Trim procedure
+-------------------
+
+- Straight-line interpolation of the band edges erred by 0.5 Hz on a sparse
+  grid. The measurement now interpolates dB against log frequency with a
+  spline.
+- With Q 10% high, the nominal part trims to 715.6 instead of 700 to 710,
+  because the estimate of 699.7 lies just beyond half a gain step. The test
+  case is kept as a listed miss.
+
+2. Open design issues
+=====================
+
+2.1 Gain and f0 drift of the well-driven transconductor
+-------------------------------------------------------
+
+The plan relies on gm = ID/(n phi_t) with a PTAT current to hold f0 and K over
+temperature. ota_fb is driven on its n-wells, so its gm carries the factor
+(n-1)/n, which rises with temperature, while OTA1 is gate-driven. With ideal
+PTAT bias currents the section gain K moves by +3.0% at 0 C and -3.7% at 70 C
+against 27 C, and f0 by -5.6% and +5.9%. Cubed over three sections, the
+trimmed midband gain is 858.7 at slow_cold and 551.9 at fast_hot in the
+sign-off run. A well-driven OTA1 would track but was set aside, because it
+needs about 3.6 times the current for the same gm and puts S1's thermal noise
+near 45 uV. The fix is a bias current for ota_fb whose temperature coefficient
+cancels that of (n-1)/n, or a range extension that keeps the gate drive.
+
+2.2 Threshold spread
+--------------------
+
+Over 30 mismatch samples at tt the threshold error has a sigma of about 5.5%,
+so 3 sigma reaches -18.1% and +15.6%. The largest term is the DC offset at the
+output of S3, which OTA2 of S3 sets. A well-driven pair has a gm/ID of only
+about 4.4 /V, so a 1% current mismatch in its weak-inversion NMOS mirror or
+PMOS loads gives 2.3 mV of input offset, and those devices give about 3% each.
+The mirror and load devices must move towards strong inversion and larger
+area, which loads the common-mode loop of section 1.4, so both are reworked
+together.

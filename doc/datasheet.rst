@@ -1,0 +1,121 @@
+==============================
+Rathmo sense channel datasheet
+==============================
+
+1. Description
+==============
+
+Rathmo amplifies and band-limits the differential electrode signal of a
+ventricular lead and asserts ``sense`` while the filtered signal exceeds a
+200 mV threshold. Three equal OTA-C band-pass sections set a midband gain of
+705 between 70 Hz and 200 Hz. A bias block derives every transconductor
+current from a PTAT reference and applies a 5-bit f0 trim and a 5-bit gain
+trim. The measured figures are in section 1 of the README. They come from the
+schematic, as no block is drawn yet.
+
+2. Pins
+=======
+
+The pins of the top cell ``rathmo`` are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 12 73
+
+   * - Pin
+     - Direction
+     - Function
+   * - inp, inn
+     - input
+     - Differential electrode signal, coupled off chip
+   * - thp, thn
+     - input
+     - Detection threshold, 200 mV differential, centred on vcm
+   * - iref
+     - input
+     - Reference current into the pin, 10 nA x T/300.15 K
+   * - f0 to f4
+     - input
+     - f0 trim code F, f0 the LSB, logic levels from vdd and vss
+   * - g0 to g4
+     - input
+     - Gain trim code G, g0 the LSB
+   * - sense
+     - output
+     - High while the filter output exceeds the threshold
+   * - vcm
+     - output
+     - Common-mode reference, about 0.83 V at tt, for gates only
+   * - vdd, vss
+     - supply
+     - 1.6 V to 2.0 V
+
+3. Operating conditions
+=======================
+
+The channel is specified from 1.6 V to 2.0 V and from 0 C to 70 C. The
+application biases ``inp`` and ``inn`` from vcm, with their common mode within
+100 mV of vcm and their DC difference within 5 mV. A larger DC difference
+reaches the internal node of S1 with a gain of about 9 and uses up the range
+of its OTA3. The benches model each lead with 1 kOhm and apply the 5 mV
+difference in the ac, thd and start-up runs. ``sense`` drives one
+sky130_fd_sc_hd__inv_1 input.
+
+4. Trim
+=======
+
+The part is trimmed once at 27 C and 1.8 V, and the codes are then held over
+supply and temperature. The currents follow the laws below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 45 30
+
+   * - Code
+     - Current
+     - Step
+   * - F = 0 to 31
+     - If = Iref (0.69 + 0.02 F)
+     - 2% of f0
+   * - G = 0 to 31
+     - Ig = If (0.922 + 0.005 G)
+     - 1.5% of midband gain
+
+With the part at F = G = 16, small tones at 100 Hz and 140 Hz are applied and
+the differential gain of the filter is measured at each. ``rathmo.trim``
+estimates f0 from the ratio of the two gains and the midband gain from their
+geometric mean, both through the nominal response, and returns the codes. The
+top level has no test output yet, so the benches read the filter output at the
+internal node of S3 (pending ``test_output``).
+
+5. Blocks
+=========
+
+The blocks of the channel are listed below with their role.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Cell
+     - Role
+   * - ota_in
+     - OTA1, NMOS pair in weak inversion with two triode devices in parallel
+       between the sources, k = 1.75, 6.8 nA a side
+   * - ota_fb
+     - OTA2 to OTA4, PMOS pair driven on its n-wells with gates at vss, same
+       degeneration at k = 2.5, 3.4 nA a side, linear range about four times
+       that of a gate-driven pair
+   * - cmfb
+     - Common-mode detector of one node pair, sets the PMOS loads of every OTA
+       on it
+   * - bpf_core, bpf_section
+     - Biquad with gm2 = gm3 = gm4, C1 = 18.2 pF and C2 = 3.2 pF floating plus
+       3 pF to vss on each output, and its two common-mode loops
+   * - trim_dac
+     - Five binary-weighted switched branches, output carries the bits alone
+   * - bias
+     - Base mirrors, both DACs, cascoded distribution mirrors, vcm and start-up
+   * - comparator
+     - Two pairs comparing inp with thp and inn with thn, falling-side
+       hysteresis of about 16 mV, current-starved output buffer
