@@ -119,3 +119,27 @@ The blocks of the channel are listed below with their role.
    * - comparator
      - Two pairs comparing inp with thp and inn with thn, falling-side
        hysteresis of about 16 mV, current-starved output buffer
+
+6. Verification
+===============
+
+Every row is run by ``signoff run signoff/rathmo.toml`` on the schematic at
+tt, slow_cold and fast_hot. The command benches in ``benches/channel.py`` run
+the trim at 27 C and 1.8 V on the corner's process and mismatch draw, then
+measure at the corner with the codes held. The trim run and the measurement
+run use the same netlist text in the same order, so they see the same draw.
+Both print the DC voltage of S1's internal node at the start code
+(``draw_trim_v`` and ``draw_measure_v``). In the sign-off run that made the
+README's table, all 30 samples of the threshold row printed equal values in
+both runs, for example 15.6766 mV in sample 1 and -12.964 mV in sample 8.
+
+The threshold row finds the trip of a 118 Hz sine in transient. The amplitude
+steps in a coarse staircase from 0.75 to 1.35 times the small-signal estimate
+and then in a fine one across the bracket found, one step every three cycles.
+
+The common-mode loops are opened at the cmfb inputs by a 1e18 H inductor, and
+the loop gain is read at F = 0, 16 and 31 for the output loop (loaded by a
+following section) and the internal loop (of a section loaded by the
+comparator). The start-up deck ramps the supply in 1 ms at F = 0 and 31 and
+compares each node pair's common mode with the operating point of the same
+circuit.

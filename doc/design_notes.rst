@@ -123,8 +123,8 @@ ran. They are held in control variables instead.
   because the estimate of 699.7 lies just beyond half a gain step. The test
   case is kept as a listed miss.
 
-2. Open design issues
-=====================
+2. Open design problems
+=======================
 
 2.1 Gain and f0 drift of the well-driven transconductor
 -------------------------------------------------------
@@ -151,3 +151,14 @@ PMOS loads gives 2.3 mV of input offset, and those devices give about 3% each.
 The mirror and load devices must move towards strong inversion and larger
 area, which loads the common-mode loop of section 1.4, so both are reworked
 together.
+
+2.3 f0 trim range at ss
+-----------------------
+
+At ss with high capacitance the untrimmed f0 at 27 C is about 91 Hz, so the
+sign-off run trims slow_cold to F = 31. Run by hand on six mismatch seeds at
+slow_cold, three parts gave f0 estimates of 86 Hz to 89 Hz, beyond the reach
+of the DAC, and the trim refused them. The well-driven gm adds the process
+spread of (n-1)/n to that of the capacitors, which the DAC range of 0.69 to
+1.31 Iref was not sized for. The nominal f0 at F = 16 must move up, or the
+range widen, when the drift of section 2.1 is fixed.

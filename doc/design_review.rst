@@ -94,14 +94,20 @@ row of the specification fails on some parts, *degrading* where margin is lost.
      - blocking
      - The 100 mV limit applies to the input common mode. The DC difference
        between inp and inn must stay within 5 mV.
-     - ac, thd and startup benches run with a 5 mV input difference
+     - ac, thd and startup benches run with a 5 mV input difference. A
+       section run at tt gave 47.5 mV on the internal node at 5 mV, 144 mV at
+       15 mV, and at 50 mV 687 mV with the peak moved to 37.6 Hz.
    * - C4
      - The offset of S2 gives OTA3 of S3 a second harmonic of up to 1.1% of
        200 mV, and the THD row has no mismatch.
      - blocking (some parts)
      - Proposed: gm3 = 3 gm4 with C1 tripled, and mismatch samples in the THD
        bench.
-     - still open, pending ``thd_mismatch``
+     - still open, pending ``thd_mismatch``. The THD bench run by hand on six
+       mismatch seeds gave 0.25% to 0.41% at tt, and 0.34% to 0.49% on three
+       seeds at slow_cold, where the other three failed to trim (section 2.3
+       of the design notes). ota_fb has about four times the range the case
+       assumed, so the fix was not applied.
 
 2. Trim estimate at Q plus 10%
 ==============================
