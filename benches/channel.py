@@ -96,7 +96,7 @@ Xload sense 0 0 vld vld senseb sky130_fd_sc_hd__inv_1
 
 
 def inverter():
-    """The kit's inverter that loads sense, unless the netlist holds it."""
+    """The kit's inverter that loads sense, taken from its library."""
     library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
         "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
     text = library.read_text()
@@ -140,10 +140,10 @@ echo "gain_140 = $&gain"
 """
 
 
-def trimmed(env, signal="Vsig sig 0 dc 0 ac 1", vdiff=0.0):
+def trimmed(env, vdiff=0.0):
     start = trim.START_CODE
-    found, _ = simulate(env, "trim", deck(env, TRIM_TEMP, TRIM_VDD, start, start, signal,
-                                          TONES, vdiff))
+    found, _ = simulate(env, "trim", deck(env, TRIM_TEMP, TRIM_VDD, start, start,
+                                          "Vsig sig 0 dc 0 ac 1", TONES, vdiff))
     gain_low = need(found, "gain_100", "trim")
     gain_high = need(found, "gain_140", "trim")
     f_code, g_code = trim.codes(gain_low, gain_high)
