@@ -44,6 +44,7 @@ Xload sense 0 0 vdd vdd senseb sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
+set pairs = ( xdut.o1 xdut.o2 xdut.o3 xdut.xs1.int xdut.xs2.int xdut.xs3.int )
 let settle = 0
 let drift = 0
 let offset = 0
@@ -57,101 +58,34 @@ foreach code 0 31
     reset
   end
 
-  * working state, held in variables across plots
+  * working state, held in a list variable because vectors stay in their plot
   op
   let vcmop = v(vcm)
-  let level = (v(xdut.o1p)+v(xdut.o1n))/2
-  set ref0 = "$&level"
-  let error = abs(level - vcmop)
-  if error > offset
-    let offset = error
-  end
-  let level = (v(xdut.o2p)+v(xdut.o2n))/2
-  set ref1 = "$&level"
-  let error = abs(level - vcmop)
-  if error > offset
-    let offset = error
-  end
-  let level = (v(xdut.o3p)+v(xdut.o3n))/2
-  set ref2 = "$&level"
-  let error = abs(level - vcmop)
-  if error > offset
-    let offset = error
-  end
-  let level = (v(xdut.xs1.intp)+v(xdut.xs1.intn))/2
-  set ref3 = "$&level"
-  let error = abs(level - vcmop)
-  if error > offset
-    let offset = error
-  end
-  let level = (v(xdut.xs2.intp)+v(xdut.xs2.intn))/2
-  set ref4 = "$&level"
-  let error = abs(level - vcmop)
-  if error > offset
-    let offset = error
-  end
-  let level = (v(xdut.xs3.intp)+v(xdut.xs3.intn))/2
-  set ref5 = "$&level"
-  let error = abs(level - vcmop)
-  if error > offset
-    let offset = error
+  set refs = ( )
+  foreach pair $pairs
+    let level = (v({$pair}p)+v({$pair}n))/2
+    set refs = ( $refs $&level )
+    let error = abs(level - vcmop)
+    if error > offset
+      let offset = error
+    end
   end
 
   * ramp from zero
   tran 20u 100m 0 50u uic
-  let wave = (v(xdut.o1p)+v(xdut.o1n))/2
-  let last = vecmax(time * (abs(wave - $ref0) gt 0.02))
-  let miss = abs(wave[length(wave) - 1] - $ref0)
-  if last > settle
-    let settle = last
-  end
-  if miss > drift
-    let drift = miss
-  end
-  let wave = (v(xdut.o2p)+v(xdut.o2n))/2
-  let last = vecmax(time * (abs(wave - $ref1) gt 0.02))
-  let miss = abs(wave[length(wave) - 1] - $ref1)
-  if last > settle
-    let settle = last
-  end
-  if miss > drift
-    let drift = miss
-  end
-  let wave = (v(xdut.o3p)+v(xdut.o3n))/2
-  let last = vecmax(time * (abs(wave - $ref2) gt 0.02))
-  let miss = abs(wave[length(wave) - 1] - $ref2)
-  if last > settle
-    let settle = last
-  end
-  if miss > drift
-    let drift = miss
-  end
-  let wave = (v(xdut.xs1.intp)+v(xdut.xs1.intn))/2
-  let last = vecmax(time * (abs(wave - $ref3) gt 0.02))
-  let miss = abs(wave[length(wave) - 1] - $ref3)
-  if last > settle
-    let settle = last
-  end
-  if miss > drift
-    let drift = miss
-  end
-  let wave = (v(xdut.xs2.intp)+v(xdut.xs2.intn))/2
-  let last = vecmax(time * (abs(wave - $ref4) gt 0.02))
-  let miss = abs(wave[length(wave) - 1] - $ref4)
-  if last > settle
-    let settle = last
-  end
-  if miss > drift
-    let drift = miss
-  end
-  let wave = (v(xdut.xs3.intp)+v(xdut.xs3.intn))/2
-  let last = vecmax(time * (abs(wave - $ref5) gt 0.02))
-  let miss = abs(wave[length(wave) - 1] - $ref5)
-  if last > settle
-    let settle = last
-  end
-  if miss > drift
-    let drift = miss
+  let index = 1
+  foreach pair $pairs
+    set position = "$&index"
+    let wave = (v({$pair}p)+v({$pair}n))/2
+    let last = vecmax(time * (abs(wave - $refs[$position]) gt 0.02))
+    let miss = abs(wave[length(wave) - 1] - $refs[$position])
+    if last > settle
+      let settle = last
+    end
+    if miss > drift
+      let drift = miss
+    end
+    let index = index + 1
   end
 end
 
