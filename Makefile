@@ -11,7 +11,7 @@ CORNER  ?= tt
 # signoff runs the command benches with python3, which must be the venv's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv test pytest signoff sim demo gmid blocks clean
+.PHONY: all venv test pytest signoff sim demo gmid blocks crossings clean
 
 all: test
 
@@ -54,6 +54,9 @@ gmid: venv
 blocks: venv
 	$(PYTHON) benches/blocks/comparator_trip.py
 	$(PYTHON) benches/blocks/bias_codes.py
+
+crossings: venv
+	$(PYTHON) benches/crossings.py
 
 clean:
 	rm -rf build spec

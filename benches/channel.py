@@ -22,6 +22,7 @@ DRAW_NODE = "v(xdut.xs1.intp,xdut.xs1.intn)"
 SINE_HZ   = 118.0
 THD_HZ    = 120.0
 VDIFF     = 0.005
+SECTIONS  = (1, 2, 3)
 
 
 # ------------------------------------------------------------------------------
@@ -65,24 +66,31 @@ def circuit(env, vdd, f_code, g_code, signal, vdiff=0.0):
     """
     cells = Path(env["SIGNOFF_NETLIST"]).read_text()
     parents = "".join((ROOT / "cells" / f"{name}.spice").read_text() for name in PARENTS)
-    load = inverter()
+    load = spice.standard_cell("sky130_fd_sc_hd__inv_1")
     return f"""{cells}
 {parents}
 {load}
-* supplies, reference and bench copy of vcm
+* supplies and reference
 Vdd  vdd  0 {vdd}
 Vref aux  0 {vdd}
 Vld  vld  0 {vdd}
 Biref aux iref i={{10n*(temper+273.15)/300.15}}
-Ecm  cmb 0 vcm 0 1
 
-* lead resistance and threshold
-Bsp sp  0 v=v(cmb)+v(sig)/2+{vdiff / 2}
-Bsn sn  0 v=v(cmb)-v(sig)/2-{vdiff / 2}
-Rlp sp  inp 1k
-Rln sn  inn 1k
-Bthp thp 0 v=v(cmb)+0.1
-Bthn thn 0 v=v(cmb)-0.1
+* floating signal source, returned to the vcm pin
+Esig sq  sn sig 0 1
+Vdif sp  sq {vdiff}
+Rbp  sp  vcm 10meg
+Rbn  sn  vcm 10meg
+
+* leads and pads
+Rlp  sp  inp 1k
+Rln  sn  inn 1k
+Cpp  inp 0 2p
+Cpn  inn 0 2p
+
+* threshold, floating on the vcm pin
+Vthp thp vcm 0.1
+Vthn vcm thn 0.1
 
 * trim code
 {bits(f_code, "f", vdd)}{bits(g_code, "g", vdd)}
@@ -93,15 +101,6 @@ Xload sense 0 0 vld vld senseb sky130_fd_sc_hd__inv_1
 {signal}
 .option gmin=1e-15
 """
-
-
-def inverter():
-    """The kit's inverter that loads sense, taken from its library."""
-    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
-        "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-    text = library.read_text()
-    start = text.index(".subckt sky130_fd_sc_hd__inv_1 ")
-    return text[start:text.index(".ends", start) + len(".ends")]
 
 
 def deck(env, temp, vdd, f_code, g_code, signal, control, vdiff=0.0):
@@ -151,6 +150,7 @@ def trimmed(env, vdiff=0.0):
     print(f"trim_gain_140 = {gain_high:.6g}")
     print(f"f_code = {f_code}")
     print(f"g_code = {g_code}")
+    print(f"code_margin = {min(f_code, g_code, trim.CODES[-1] - f_code, trim.CODES[-1] - g_code)}")
     print(f"draw_trim_v = {need(found, 'draw_check', 'trim'):.9g}")
     return f_code, g_code
 
@@ -163,6 +163,27 @@ def draw_check(f_code, g_code, vdd):
     lines += [f"alter v{p}{i} dc={vdd if code >> i & 1 else 0}"
               for p, code in (("f", f_code), ("g", g_code)) for i in range(5)]
     return "\n".join(lines) + "\n"
+
+
+def levels():
+    """Operating point of every section's node pairs at the code in force."""
+    lines = ["op", "let common = v(vcm)"]
+    for n in SECTIONS:
+        for pair, name in ((f"xdut.xs{n}.int", f"int{n}"), (f"xdut.o{n}", f"out{n}")):
+            lines += [f"let diff = 1e3*(v({pair}p)-v({pair}n))",
+                      f"let mean = 1e3*((v({pair}p)+v({pair}n))/2-common)",
+                      f'echo "{name}_dc_mv = $&diff"',
+                      f'echo "{name}_cm_mv = $&mean"']
+    return "\n".join(lines) + "\n"
+
+
+def report_levels(found, run):
+    """Largest differential DC and common-mode error of the internal pairs."""
+    dc = [need(found, f"int{n}_dc_mv", run) for n in SECTIONS]
+    cm = [need(found, f"int{n}_cm_mv", run) for n in SECTIONS]
+    print(f"int_dc_mv = {max(abs(value) for value in dc):.4g}")
+    print(f"int_cm_mv = {max(abs(value) for value in cm):.4g}")
+    print(f"out3_dc_mv = {need(found, 'out3_dc_mv', run):.4g}")
 
 
 def corner(env):
@@ -257,12 +278,13 @@ echo "onoise_v = $&onoise_total"
 def threshold(env):
     f_code, g_code = trimmed(env)
     temp, vdd = corner(env)
-    probe = draw_check(f_code, g_code, vdd) + f"""ac lin 1 {SINE_HZ} {SINE_HZ}
+    probe = draw_check(f_code, g_code, vdd) + levels() + f"""ac lin 1 {SINE_HZ} {SINE_HZ}
 let gain = mag({OUTPUT})
 echo "gain_118 = $&gain"
 """
     found, folder = simulate(env, "threshold_gain", deck(env, temp, vdd, f_code, g_code,
                                                          "Vsig sig 0 dc 0 ac 1", probe))
+    report_levels(found, "threshold_gain")
     estimate = response.THRESHOLD_V / need(found, "gain_118", "threshold_gain")
     hold = 3 / SINE_HZ
     coarse = estimate * np.linspace(0.75, 1.35, 13)

@@ -16,6 +16,14 @@ CORNERS = {
     "fast_hot":  dict(process="ff", vdd=2.0, temp=70, rescap="low"),
 }
 
+# Crossings of the specification's ranges that no sign-off corner holds
+CROSSINGS = {
+    "ss_cold_1v6": dict(process="ss", vdd=1.6, temp=0,  rescap="typical"),
+    "ff_hot_1v6":  dict(process="ff", vdd=1.6, temp=70, rescap="typical"),
+    "ss_low_rc":   dict(process="ss", vdd=1.6, temp=0,  rescap="low"),
+    "ff_high_rc":  dict(process="ff", vdd=2.0, temp=70, rescap="high"),
+}
+
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*([-+0-9.eEinfa]+)\s*$")
 
 
@@ -54,10 +62,26 @@ def header(process="tt", temp=27, vdd=1.8, rescap="typical", mismatch=False, see
     return "\n".join(lines) + "\n"
 
 
+def corner_settings(name):
+    if name in CORNERS:
+        return CORNERS[name]
+    if name in CROSSINGS:
+        return CROSSINGS[name]
+    raise KeyError(f"no corner or crossing named {name}")
+
+
 def corner_header(name, **overrides):
-    settings = dict(CORNERS[name])
+    settings = dict(corner_settings(name))
     settings.update(overrides)
     return header(**settings)
+
+
+def standard_cell(name):
+    """One subcircuit of the kit's sky130_fd_sc_hd library."""
+    library = COMBINED.parents[1] / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    text = library.read_text()
+    start = text.index(f".subckt {name} ")
+    return text[start:text.index(".ends", start) + len(".ends")] + "\n"
 
 
 def cell_includes(names):
