@@ -19,14 +19,6 @@ CONFIG  = ROOT / "signoff" / "rathmo.toml"
 OUTPUT  = ROOT / "doc" / "crossings.rst"
 FOLDER  = ROOT / "build" / "crossings"
 
-# Deck benches run with the sign-off header's settings and start-up file
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-set ngbehavior=hsa
-"""
-
 # Command benches of the channel, run through the same environment as sign-off
 CHANNEL = ("ac",)
 
@@ -71,7 +63,6 @@ def outside(rows, bench, name, value):
 def run_deck(case, bench, deck, cells):
     folder = FOLDER / case / bench
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
     title, body = (ROOT / deck).read_text().replace("$ROOT", str(ROOT)).split("\n", 1)
     text = (f"{title}\n{spice.corner_header(case)}{spice.cell_includes(cells)}"
             f"{spice.standard_cell('sky130_fd_sc_hd__inv_1')}{body}")

@@ -24,6 +24,14 @@ CROSSINGS = {
     "ff_high_rc":  dict(process="ff", vdd=2.0, temp=70, rescap="high"),
 }
 
+# The start-up file that sign-off gives ngspice for this kit
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*([-+0-9.eEinfa]+)\s*$")
 
 
@@ -93,15 +101,23 @@ def cell_includes(names):
 # ------------------------------------------------------------------------------
 
 def run(deck_text, folder, name="run", timeout=1800):
-    """Run one ngspice deck in batch mode; returns the log text."""
+    """Run one ngspice deck in batch mode; returns the log text.
+
+    Outside sign-off the run gets the same start-up file as sign-off's runs,
+    because ngbehavior changes the mismatch draw of a seed.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
     log = folder / f"{name}.log"
+    environment = dict(os.environ)
+    if "SPICE_USERINIT_DIR" not in environment:
+        (folder / ".spiceinit").write_text(SPICEINIT)
+        environment["SPICE_USERINIT_DIR"] = str(folder)
     with open(log, "w") as out:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out,
-                                stderr=subprocess.STDOUT, timeout=timeout)
+                                stderr=subprocess.STDOUT, timeout=timeout, env=environment)
     text = log.read_text(errors="replace")
     if result.returncode != 0:
         raise SimulationError(f"ngspice failed on {deck}: see {log}")
