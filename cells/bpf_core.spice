@@ -17,13 +17,16 @@ XMPB pb  pb  vdd vdd sky130_fd_pr__pfet_01v8 W=2    L=20 ad=0.58 as=0.58 pd=4.58
 
 * transconductors
 X1 inp  inn  outp outn vctlo ibg vdd vss ota_in
-X2 outp outn intp intn vctli pb  vdd vss ota_fb
-X3 intn intp outp outn vctlo pb  vdd vss ota_fb
+X2 outp outn intp intn vctli pb  vdd vss ota_int
+X3A intn intp outp outn vctlo pb vdd vss ota_fb
+X3B intn intp outp outn vctlo pb vdd vss ota_fb
+X3C intn intp outp outn vctlo pb vdd vss ota_fb
 X4 outn outp outp outn vctlo pb  vdd vss ota_fb
 
-* integrating capacitors, cross-connected halves
-XC1A intp intn sky130_fd_pr__cap_mim_m3_1 W=67.3  L=67.3 $ C1 half, 9.1 pF
-XC1B intn intp sky130_fd_pr__cap_mim_m3_1 W=67.3  L=67.3 $ C1 half, 9.1 pF
+* OTA3 is three ota_fb and C1 three times as large, which keeps f0 and Q and
+* divides the internal node's DC gain from the input by three.
+XC1A intp intn sky130_fd_pr__cap_mim_m3_1 W=115.07 L=115.07 $ C1 half, 26.55 pF, with the int loads 54.6 pF
+XC1B intn intp sky130_fd_pr__cap_mim_m3_1 W=115.07 L=115.07 $ C1 half, 26.55 pF
 XC2A outp outn sky130_fd_pr__cap_mim_m3_1 W=28.13 L=28.13 $ C2 half, 1.6 pF
 XC2B outn outp sky130_fd_pr__cap_mim_m3_1 W=28.13 L=28.13 $ C2 half, 1.6 pF
 
@@ -32,6 +35,11 @@ XC2B outn outp sky130_fd_pr__cap_mim_m3_1 W=28.13 L=28.13 $ C2 half, 1.6 pF
 * of margin. Differentially it counts as 1.5 pF of C2.
 XCMP outp vss  sky130_fd_pr__cap_mim_m3_1 W=38.58 L=38.58 $ 3 pF common-mode load
 XCMN outn vss  sky130_fd_pr__cap_mim_m3_1 W=38.58 L=38.58 $ 3 pF common-mode load
+
+* The internal loop drives the eight load units of ota_int and gets the same
+* 3 pF on each node. Differentially it counts as 1.5 pF of C1.
+XCIP intp vss  sky130_fd_pr__cap_mim_m3_1 W=38.58 L=38.58 $ 3 pF common-mode load
+XCIN intn vss  sky130_fd_pr__cap_mim_m3_1 W=38.58 L=38.58 $ 3 pF common-mode load
 
 * wire loads
 Cw_outp  outp  vss 20f
