@@ -22,10 +22,10 @@ XMPB   bias_p   bias_p  vdd      vdd  sky130_fd_pr__pfet_01v8 W=1    L=5    ad=0
 * keep both tails equal when the input common mode is off vcm.
 XMTA   tail_a   ib      vss      vss  sky130_fd_pr__nfet_01v8 W=8    L=16   ad=2.32   as=2.32   pd=16.58  ps=16.58  $ 4 nA tail, area for 1% match at 50 mV off vcm
 XMTB   tail_b   ib      vss      vss  sky130_fd_pr__nfet_01v8 W=8.15 L=16   ad=2.364  as=2.364  pd=16.88  ps=16.88  $ 4 nA tail, 1.9% wider for its lower drain
-XM1    load     inp     tail_a   vss  sky130_fd_pr__nfet_01v8 W=4    L=4    ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 2 nA, gm/ID 26, area for 0.9 mV sigma VT
-XM2    first    thp     tail_a   vss  sky130_fd_pr__nfet_01v8 W=4    L=4    ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 2 nA, gm/ID 26, area for 0.9 mV sigma VT
-XM3    first    inn     tail_b   vss  sky130_fd_pr__nfet_01v8 W=4    L=4    ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 2 nA, gm/ID 26, area for 0.9 mV sigma VT
-XM4    load     thn     tail_b   vss  sky130_fd_pr__nfet_01v8 W=4    L=4    ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 2 nA, gm/ID 26, area for 0.9 mV sigma VT
+XM1    load     inp     tail_a   vss  sky130_fd_pr__nfet_01v8 W=4    L=8    ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 2 nA, gm/ID 26, 32 um2 for 0.6 mV sigma VT, drain as narrow as before
+XM2    first    thp     tail_a   vss  sky130_fd_pr__nfet_01v8 W=4    L=8    ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 2 nA, gm/ID 26, 32 um2 for 0.6 mV sigma VT, drain as narrow as before
+XM3    first    inn     tail_b   vss  sky130_fd_pr__nfet_01v8 W=4    L=8    ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 2 nA, gm/ID 26, 32 um2 for 0.6 mV sigma VT, drain as narrow as before
+XM4    load     thn     tail_b   vss  sky130_fd_pr__nfet_01v8 W=4    L=8    ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 2 nA, gm/ID 26, 32 um2 for 0.6 mV sigma VT, drain as narrow as before
 
 * ------------------------------------------------------------------------------
 * Load mirror
