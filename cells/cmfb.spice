@@ -21,9 +21,4 @@ XMB2 vctl vcm  tb vss sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps
 * load reference diode
 XMP vctl vctl vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 3.4 nA, unit master of every load
 
-* wire loads
-Cw_ta   ta   vss 2f
-Cw_tb   tb   vss 2f
-Cw_vctl vctl vss 10f
-
 .ends cmfb

@@ -32,10 +32,4 @@ XMN4 outn dn vss vss sky130_fd_pr__nfet_01v8 W=2   L=20 ad=0.58 as=0.58 pd=4.58 
 XML1 outp vctl vdd vdd sky130_fd_pr__pfet_01v8 W=2   L=10 ad=0.58 as=0.58 pd=4.58  ps=4.58 $ one cmfb diode unit, 3.4 nA, gm/ID 17 (pfet L 8 table)
 XML2 outn vctl vdd vdd sky130_fd_pr__pfet_01v8 W=2   L=10 ad=0.58 as=0.58 pd=4.58  ps=4.58 $ one cmfb diode unit, 3.4 nA, gm/ID 17 (pfet L 8 table)
 
-* wire loads
-Cw_sp  sp  vss 3f
-Cw_sn  sn  vss 3f
-Cw_dp  dp  vss 3f
-Cw_dn  dn  vss 3f
-
 .ends ota_fb
