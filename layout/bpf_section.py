@@ -477,7 +477,7 @@ def cap_array(name, unit, kinds, count, dummies):
         else:
             wire(cell, MET3, left, y, right + EXIT + 1.0, y, BAND)
         exits.append((net, y))
-    return cell, exits, right + EXIT + 1.0, (total_rows - 1) * pitch_y + py1
+    return cell, exits, right + EXIT + 1.0
 
 
 # ------------------------------------------------------------------------------
@@ -556,7 +556,7 @@ def main():
             if mapping[port] not in block_nets:
                 block_nets.append(mapping[port])
     array_nets = []
-    for _, _, exits, _, _ in arrays:
+    for _, _, exits, _ in arrays:
         for net, _ in exits:
             if net not in array_nets:
                 array_nets.append(net)
@@ -584,14 +584,16 @@ def main():
 
     # capacitor arrays, left of the trunks
     y = 0.0
-    for name, cell, exits, width, height in arrays:
+    for name, cell, exits, width in arrays:
+        (_, low), (_, high) = cell.bounding_box()
+        y -= low
         x = -TRUNK / 2 - BLOCK_GAP - width
         top.add(gdstk.Reference(cell, (x, y)))
         for net, band_y in exits:
             wire(top, MET3, x + width - 0.5, y + band_y, left_x[net], y + band_y, BAND)
             via3(top, left_x[net], y + band_y)
             reach[net, "array"].append(y + band_y)
-        y += height + BLOCK_GAP
+        y += high + BLOCK_GAP
 
     # bridges
     bridge_y = -BLOCK_GAP
