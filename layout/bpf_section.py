@@ -37,6 +37,7 @@ MET3     = (70, 20)
 VIA3     = (70, 44)
 MET4     = (71, 20)
 MET4_TXT = (71, 5)
+CAPM     = (89, 44)
 BOUNDARY = (235, 4)
 
 GRID        = 0.005
@@ -325,6 +326,7 @@ def mim_unit(width, length):
     unit.plate = (0.0, 0.0, x1 - x0, y1 - y0)
     unit.top_plate = tuple(met4[0][0]) + tuple(met4[0][1])
     unit.bottom_contact = tuple(met4[-1][0]) + tuple(met4[-1][1])
+    unit.capm = tuple(boxes(polygons, CAPM)[0][0]) + tuple(boxes(polygons, CAPM)[0][1])
     UNITS[name] = unit
     return unit
 
@@ -440,12 +442,21 @@ def cap_array(name, unit, kinds, count, dummies):
     tx0, ty0, tx1, ty1 = unit.top_plate
     bx0, by0, bx1, by1 = unit.bottom_contact
     tab_x = (tx0 + tx1) / 2
+    dummy_x = (unit.capm[2] + bx0) / 2
+    dummy_y = (py0 + py1) / 2
     used = {}
     for (r, c), which in places.items():
         ox, oy = c * pitch_x, r * pitch_y
         cell.add(gdstk.Reference(unit.cell, (ox, oy)))
         if which is None:
+            # dummy: plates shorted, tied to vss on met2 under the edge row
             rect(cell, MET4, ox + tx1 - 0.01, oy + by0 + 1.0, ox + bx0 + 0.01, oy + by1 - 1.0)
+            box(cell, VIA2, ox + dummy_x, oy + dummy_y, 0.2, 0.2)
+            box(cell, MET3, ox + dummy_x, oy + dummy_y, 0.5, 0.5)
+            edge = 0 if r < total_rows / 2 else total_rows - 1
+            if r != edge:
+                wire(cell, MET2, ox + dummy_x, oy + dummy_y, ox + dummy_x, edge * pitch_y + dummy_y, 0.5)
+            box(cell, MET2, ox + dummy_x, oy + dummy_y, 0.5, 0.5)
             continue
         if which == 0:
             gap = oy + py1
@@ -464,6 +475,16 @@ def cap_array(name, unit, kinds, count, dummies):
 
     right = (total_columns - 1) * pitch_x + px1
     exits = []
+    if ring:
+        first, last = dummy_x, (total_columns - 1) * pitch_x + dummy_x
+        for edge in (0, total_rows - 1):
+            wire(cell, MET2, first - 0.25, edge * pitch_y + dummy_y, last + 0.25, edge * pitch_y + dummy_y, 0.5)
+        for x in (first, last):
+            wire(cell, MET2, x, dummy_y, x, (total_rows - 1) * pitch_y + dummy_y, 0.5)
+        wire(cell, MET2, last, dummy_y, right + EXIT + 1.0, dummy_y, 0.5)
+        exits.append(("vss", dummy_y, MET2))
+    elif None in places.values():
+        sys.exit(f"{name}: dummies need the edge ring")
     for (band, r), xs in sorted(used.items()):
         offset, layer = BANDS[band]
         gap = r * pitch_y + py1 if band.endswith("up") else r * pitch_y - ROW_GAP
@@ -476,7 +497,7 @@ def cap_array(name, unit, kinds, count, dummies):
             wire(cell, MET3, right + EXIT, y, right + EXIT + 1.0, y, BAND)
         else:
             wire(cell, MET3, left, y, right + EXIT + 1.0, y, BAND)
-        exits.append((net, y))
+        exits.append((net, y, MET3))
     return cell, exits, right + EXIT + 1.0
 
 
@@ -557,7 +578,7 @@ def main():
                 block_nets.append(mapping[port])
     array_nets = []
     for _, _, exits, _ in arrays:
-        for net, _ in exits:
+        for net, _, _ in exits:
             if net not in array_nets:
                 array_nets.append(net)
     left_x = {net: index * TRUNK_PITCH for index, net in enumerate(array_nets)}
@@ -589,8 +610,10 @@ def main():
         y -= low
         x = -TRUNK / 2 - BLOCK_GAP - width
         top.add(gdstk.Reference(cell, (x, y)))
-        for net, band_y in exits:
-            wire(top, MET3, x + width - 0.5, y + band_y, left_x[net], y + band_y, BAND)
+        for net, band_y, layer in exits:
+            wire(top, layer, x + width - 0.5, y + band_y, left_x[net], y + band_y, BAND)
+            if layer == MET2:
+                via2(top, left_x[net], y + band_y)
             via3(top, left_x[net], y + band_y)
             reach[net, "array"].append(y + band_y)
         y += high + BLOCK_GAP

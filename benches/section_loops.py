@@ -1,0 +1,202 @@
+# ------------------------------------------------------------------------------
+# section_loops.py : common-mode loop margins of the drawn section
+# ------------------------------------------------------------------------------
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from rathmo import spice  # noqa: E402
+
+SECTION = "bpf_section"
+F_CODES = (0, 31)
+G_CODE  = 16
+
+# loop name: cmfb instance and the node pair its detector reads
+LOOPS = {
+    "output":   ("xcmo", ("outp", "outn")),
+    "internal": ("xcmi", ("intp", "intn")),
+}
+
+
+# ------------------------------------------------------------------------------
+# Netlist
+# ------------------------------------------------------------------------------
+
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SystemExit(f"section bench needs {', '.join(missing)}: run it from signoff")
+    return {name: os.environ[name] for name in names}
+
+
+def subcircuit(text, name):
+    """Lines of one subcircuit, continuation lines joined."""
+    lines = re.sub(r"\n\+", " ", text).splitlines()
+    start = next((i for i, line in enumerate(lines)
+                  if line.lower().split()[:2] == [".subckt", name]), None)
+    if start is None:
+        raise SystemExit(f"no subcircuit {name} in the netlist")
+    end = next(i for i in range(start, len(lines)) if lines[i].lower().startswith(".ends"))
+    return lines[start:end + 1]
+
+
+def opened(lines, loop):
+    """A copy of the section whose loop is cut at the gates of its detector.
+
+    The detector devices are found by their connections, because the extracted
+    netlist numbers devices anew: the gate on the node pair, one channel end on
+    the cmfb's own tail node.
+    """
+    instance, (node_p, node_n) = LOOPS[loop]
+    tails = {f"{instance}_ta", f"{instance}_tb"}
+    sense = {node_p: "sense_p", node_n: "sense_n"}
+    body = []
+    moved = []
+    for line in lines[1:-1]:
+        words = line.split()
+        if words and words[0][0] in "Xx" and len(words) > 5 and "nfet" in words[5] \
+                and words[2] in sense and (words[1] in tails or words[3] in tails):
+            moved.append(words[2])
+            words[2] = sense[words[2]]
+            line = " ".join(words)
+        elif words and words[0].lower() == instance and words[-1] == "cmfb":
+            # schematic netlist, for comparison runs with --schematic
+            moved += words[1:3]
+            words[1:3] = [sense[words[1]], sense[words[2]]]
+            line = " ".join(words)
+        body.append(line)
+    if sorted(moved) != sorted([node_p, node_n]):
+        raise SystemExit(f"{loop} loop: expected one detector gate on each of {node_p} and {node_n}, "
+                         f"found {moved}")
+    header = lines[0].split()
+    header[1] = f"{SECTION}_open_{loop}"
+    return "\n".join([" ".join(header + ["inj"])] + body + [
+        f"Lopen_p {node_p} sense_p 1e18",
+        f"Lopen_n {node_n} sense_n 1e18",
+        "Cinj_p sense_p inj 1",
+        "Cinj_n sense_n inj 1",
+        ".ends"]) + "\n"
+
+
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
+
+def bias(tag):
+    """If, Ig and Iw for one section from the bench reference."""
+    return (f"Ibf{tag} vdd ibf{tag} {{iref*(0.69+0.02*fcode)}}\n"
+            f"Ibg{tag} vdd ibg{tag} {{iref*(0.69+0.02*fcode)*(0.922+0.005*{G_CODE})}}\n"
+            f"Ibw{tag} vdd ibw{tag} {{iref*(0.69+0.02*fcode)}}\n")
+
+
+def deck(env, netlist, ports):
+    header = Path(env["SIGNOFF_HEADER"]).read_text()
+    rows = []
+    measures = []
+    probes = []
+    for loop, (instance, (node_p, node_n)) in LOOPS.items():
+        tag = loop[0]
+        connections = ["vcm", "vcm", f"out{tag}p", f"out{tag}n", "vcm", f"ibf{tag}", f"ibg{tag}",
+                       f"ibw{tag}", "vdd", "0"]
+        outside = dict(zip(ports, connections))
+
+        def node(name):
+            return f"v({outside[name]})" if name in outside else f"v(xdut{tag}.{name})"
+
+        rows.append(f"""* {loop} loop open, loaded by the next section
+{bias(tag)}{bias(tag + 'n')}Xdut{tag} {' '.join(connections)} inj {SECTION}_open_{loop}
+Xnext{tag} out{tag}p out{tag}n next{tag}p next{tag}n vcm ibf{tag}n ibg{tag}n ibw{tag}n vdd 0 {SECTION}
+""")
+        measures.append(f"let gain_{loop} = -({node(node_p)}+{node(node_n)})"
+                        f"/(v(xdut{tag}.sense_p)+v(xdut{tag}.sense_n))")
+        probes.append(f"let cm_{loop} = ({node(node_p)}+{node(node_n)})/2-v(vcm)")
+    runs = []
+    for code in F_CODES:
+        runs.append(f"""alterparam fcode={code}
+reset
+op
+{chr(10).join(probes)}
+{chr(10).join(f'echo "cm_{loop}_f{code}_v = $&cm_{loop}"' for loop in LOOPS)}
+ac dec 40 1 10meg
+{chr(10).join(measures)}
+wrdata loops_f{code}.txt {' '.join(f'gain_{loop}' for loop in LOOPS)}
+""")
+    return f"""section common-mode loops
+{header}
+{netlist}
+.param fcode=0
+.param iref={10e-9 * (float(env['SIGNOFF_TEMP']) + 273.15) / 300.15:.6e}
+Vdd vdd 0 {{vdd}}
+Vinj inj 0 dc 0 ac 1
+
+* vcm from a PMOS diode at 0.02 Iref, as the bias block makes it
+Ivcm vdd vcm {{0.02*iref}}
+XMVCM 0 0 vcm vdd sky130_fd_pr__pfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+{chr(10).join(rows)}
+.option gmin=1e-15
+
+.control
+set num_threads=1
+set wr_singlescale
+{chr(10).join(runs)}
+.endc
+.end
+"""
+
+
+def margin(data, column):
+    """Unity-gain frequency and phase margin of one complex loop gain."""
+    freq = data[:, 0]
+    gain = data[:, column] + 1j * data[:, column + 1]
+    magnitude = np.abs(gain)
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    below = np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0]
+    if magnitude[0] < 1 or len(below) == 0:
+        return None, None, phase[0]
+    i = below[0]
+    t = math.log(magnitude[i]) / (math.log(magnitude[i]) - math.log(magnitude[i + 1]))
+    ugf = math.exp(math.log(freq[i]) + t * (math.log(freq[i + 1]) - math.log(freq[i])))
+    phase_at = phase[i] + t * (phase[i + 1] - phase[i])
+    # A negative-feedback loop starts near 0 degrees in this sign convention
+    return ugf, 180 + (phase_at - 360 * round(phase[0] / 360)), phase[0]
+
+
+def main():
+    env = environment()
+    text = Path(env["SIGNOFF_NETLIST"]).read_text()
+    lines = subcircuit(text, SECTION)
+    netlist = text + "\n" + "".join(opened(lines, loop) for loop in LOOPS)
+    folder = Path(env["SIGNOFF_DIR"])
+    try:
+        spice.run(deck(env, netlist, lines[0].split()[2:]), folder, "loops")
+    except spice.SimulationError as error:
+        raise SystemExit(str(error))
+
+    worst = None
+    for code in F_CODES:
+        data = np.loadtxt(folder / f"loops_f{code}.txt")
+        for index, loop in enumerate(LOOPS):
+            ugf, pm, start = margin(data, 1 + 2 * index)
+            if ugf is None:
+                raise SystemExit(f"code {code}, {loop} loop: no unity-gain crossing "
+                                 f"(gain {abs(data[0, 1 + 2 * index] + 1j * data[0, 2 + 2 * index]):.3g} "
+                                 f"at {data[0, 0]:g} Hz)")
+            print(f"code {code}, {loop} loop: dc gain {abs(data[0, 1 + 2 * index] + 1j * data[0, 2 + 2 * index]):.3g}, "
+                  f"unity gain at {ugf:.4g} Hz, phase margin {pm:.2f} deg")
+            print(f"pm_{loop}_f{code}_deg = {pm:.4g}")
+            worst = pm if worst is None else min(worst, pm)
+    print(f"pm_min_deg = {worst:.4g}")
+
+
+if __name__ == "__main__":
+    main()
