@@ -5,13 +5,15 @@
 VENV    := .venv
 PYTHON  := $(VENV)/bin/python
 CONFIG  := signoff/rathmo.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+GDS     := build/gds/bpf_section.gds
 BENCH   ?= ac
 CORNER  ?= tt
 
 # signoff runs the command benches with python3, which must be the venv's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv test pytest signoff sim demo gmid blocks clean
+.PHONY: all venv test pytest signoff sim gds png demo gmid blocks clean
 
 all: test
 
@@ -23,7 +25,7 @@ venv: $(VENV)/.done
 
 $(VENV)/.done:
 	python3 -m venv $(VENV)
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest gdstk
 	touch $@
 
 # ------------------------------------------------------------------------------
@@ -35,11 +37,27 @@ test: pytest signoff
 pytest: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: venv
-	signoff run $(CONFIG)
+# every configuration runs, and any failure fails the target
+signoff: venv gds
+	@status=0; for config in $(CONFIGS); do \
+	  signoff run $$config || status=1; \
+	done; exit $$status
 
 sim: venv
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+
+gds: $(GDS)
+
+$(GDS): layout/bpf_section.py cells/bpf_section.spice cells/bpf_core.spice \
+        cells/ota_in.spice cells/ota_fb.spice cells/cmfb.spice | venv
+	$(PYTHON) layout/bpf_section.py
+
+png: $(GDS)
+	klayout -zz -rd gds=$(GDS) -rd png=doc/layout_bpf_section.png -r layout/render.py
 
 # ------------------------------------------------------------------------------
 # Design runs

@@ -123,6 +123,59 @@ ran. They are held in control variables instead.
   because the estimate of 699.7 lies just beyond half a gain step. The test
   case is kept as a listed miss.
 
+1.11 Layout of the first section
+--------------------------------
+
+The first section is drawn by ``layout/bpf_section.py`` from the kit's Magic
+device generators and measures 328 um by 316 um. Each device type is one unit
+cell, the three ota_fb rows are one cell, and C1, C2 and the common-mode
+capacitors are arrays of one 0.2 pF MIM unit (W = L = 9.8 um). These failures
+were met while it was drawn.
+
+- The body pin of each device was placed on the guard-ring side with the
+  largest x, a value the ring's top and bottom sides share. On the L = 4 um
+  devices the pin landed on the top side at the x of the gate pin, so every
+  input and degeneration device had its gate on its body. The pin now sits on
+  the ring's vertical side.
+- The capacitor arrays and the device rows first shared one column of met4
+  trunks, and their met3 links crossed it from both sides at any height. Links
+  at equal height joined, and LVS found every port shorted to the substrate.
+  The arrays and the rows now have trunk columns of their own, joined by met3
+  bridges below the layout.
+- Magic's capm.11 (a MIM 1.34 um from unrelated metal3) failed where the
+  lowest band of the common-mode array sat 1.1 um from the top dummy row of
+  C2, because the arrays were stacked by their unit rows and not by their
+  drawn extent. They are now stacked by their bounding boxes.
+- The dummy MIM units were first left floating with their plates shorted.
+  LVS accepts them, but ngspice found the extracted netlist singular at
+  those nodes. The dummies are now tied to vss on met2 under the edge row.
+- Magic adds 9.1 fF between the plates of every MIM unit, from met4 over the
+  capm area, to the 199.5 fF of the device model. The capm top plate lies
+  between those layers, so the figure is probably too high, but it is the
+  netlist that sign-off simulates. With the coupling of the bands it adds
+  1.25 pF (6.8%) across C1 and 0.31 pF (6.6%) across C2 and its common-mode
+  share, which lowers the extracted f0 by about 6% against the schematic and
+  narrows the trim margin of section 2.3.
+- The bottom plates put 258 fF from each internal node to vss, which the
+  schematic does not carry. The internal common-mode loop crosses over at
+  16 kHz instead of 45 kHz, and its margin rises from 48 degrees on the
+  schematic to 67 degrees extracted (tt, F = 31).
+
+The common-mode loops of the extracted section, opened at the detector gates
+of one cmfb and loaded by a second extracted section, give these margins
+(``benches/section_loops.py``, G = 16):
+
+=========== ====== ================ ================== ================
+Corner      F      Output loop      Internal loop      Smallest (deg)
+=========== ====== ================ ================== ================
+tt          0      64.5 at 3.9 kHz  67.8 at 8.8 kHz
+tt          31     63.7 at 7.2 kHz  66.8 at 16.1 kHz   63.7
+slow_cold   0      65.4 at 3.2 kHz  67.0 at 7.8 kHz
+slow_cold   31     64.9 at 5.9 kHz  66.2 at 14.3 kHz   64.9
+fast_hot    0      64.1 at 4.7 kHz  69.1 at 9.6 kHz
+fast_hot    31     63.0 at 8.6 kHz  67.9 at 17.7 kHz   63.0
+=========== ====== ================ ================== ================
+
 2. Open design problems
 =======================
 
