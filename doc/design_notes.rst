@@ -154,8 +154,9 @@ were met while it was drawn.
   between those layers, so the figure is probably too high, but it is the
   netlist that sign-off simulates. With the coupling of the bands it adds
   1.25 pF (6.8%) across C1 and 0.31 pF (6.6%) across C2 and its common-mode
-  share, which lowers the extracted f0 by about 6% against the schematic and
-  narrows the trim margin of section 2.3.
+  share. One section at tt and F = 16 peaks at 108.4 Hz extracted against
+  117.5 Hz on the schematic (-7.7%), which narrows the trim margin of
+  section 2.3.
 - The bottom plates put 258 fF from each internal node to vss, which the
   schematic does not carry. The internal common-mode loop crosses over at
   16 kHz instead of 45 kHz, and its margin rises from 48 degrees on the
