@@ -3,6 +3,7 @@
 # bpf_section.py : layout of the first band-pass section
 # ------------------------------------------------------------------------------
 
+import math
 import os
 import re
 import subprocess
@@ -27,6 +28,7 @@ PORTS = ["inp", "inn", "outp", "outn", "vcm", "ibf", "ibg", "ibw", "vdd", "vss"]
 # ------------------------------------------------------------------------------
 
 NWELL    = (64, 20)
+DIFF     = (65, 20)
 LI       = (67, 20)
 MCON     = (67, 44)
 MET1     = (68, 20)
@@ -68,13 +70,22 @@ EXIT       = 2.0      # band exit beyond the array, 1.2 um from any bottom plate
 # ------------------------------------------------------------------------------
 
 # A name given twice is drawn as two parallel halves of half the width.
-# "|" leaves a wider gap, "[" and "]" enclose devices that share one n-well.
+# "|" leaves a wider gap, "[" and "]" enclose the devices of one n-well.
 ORDER = {
+    # OTA1: tails and loads in ABBA order, the pair and its degeneration split
+    # in halves and interdigitated, every device centred on the block
     "ota_in": "XMT1A XMT2A XMT2B XMT1B | "
               "XMD1 XMI1 XMD2 XMI2 XMI2 XMD2 XMI1 XMD1 | "
               "XML1A XML2A XML2B XML1B",
+
+    # ota_fb: one n-well for each input, mirrored about the centre; both
+    # mirrors (XMN1 to XMN3, XMN2 to XMN4) share the centre
     "ota_fb": "XMT1 XML1 XMN1 XMN4 [ XMD1 XMI1 ] [ XMI2 XMD2 ] XMN2 XMN3 XML2 XMT2",
+
+    # cmfb: detector pairs mirrored about the load reference diode
     "cmfb":   "XMA1 XMA2 XMTA XMP XMTB XMB2 XMB1",
+
+    # local bias of the core
     "bias":   "XMF XMG XMW XMP XMPB",
 }
 
@@ -129,11 +140,9 @@ def boxes(polygons, layer):
 
 
 def bbox_of(polygons):
-    xs = [b[0][0] for b in map(lambda p: p.bounding_box(), polygons)]
-    ys = [b[0][1] for b in map(lambda p: p.bounding_box(), polygons)]
-    xe = [b[1][0] for b in map(lambda p: p.bounding_box(), polygons)]
-    ye = [b[1][1] for b in map(lambda p: p.bounding_box(), polygons)]
-    return min(xs), min(ys), max(xe), max(ye)
+    corners = [p.bounding_box() for p in polygons]
+    return (min(c[0][0] for c in corners), min(c[0][1] for c in corners),
+            max(c[1][0] for c in corners), max(c[1][1] for c in corners))
 
 
 # ------------------------------------------------------------------------------
@@ -145,10 +154,14 @@ class Device:
         self.name, self.nodes, self.model, self.params = name, nodes, model, params
 
 
-def read_subcircuits(names):
-    """Ports and instances of the section's cells, in file order."""
+def read_subcircuits(top):
+    """Ports and instances of the section and every cell below it, in file order."""
     found = {}
-    for name in names:
+    waiting = [top]
+    while waiting:
+        name = waiting.pop()
+        if name in found:
+            continue
         text = (CELLS / f"{name}.spice").read_text()
         text = re.sub(r"\n\+", " ", text)
         current = None
@@ -167,6 +180,8 @@ def read_subcircuits(names):
                 current["devices"][words[0]] = Device(
                     words[0], plain[:-1], plain[-1],
                     {key: float(value) for key, value in params.items()})
+                if (CELLS / f"{plain[-1]}.spice").exists():
+                    waiting.append(plain[-1])
     return found
 
 
@@ -251,11 +266,11 @@ def mos_unit(model, width, length):
     upright = length >= 10
     cell = gdstk.Cell(f"unit_{name}")
     polygons = [p.copy() for p in GENERATED[name]]
-    x0, y0, x1, y1 = bbox_of([p for p in polygons if (p.layer, p.datatype) == (65, 20)])
+    x0, y0, x1, y1 = bbox_of([p for p in polygons if (p.layer, p.datatype) == DIFF])
     for polygon in polygons:
         polygon.translate(-(x0 + x1) / 2, -(y0 + y1) / 2)
         if upright:
-            polygon.rotate(1.5707963267948966)
+            polygon.rotate(math.pi / 2)
     cell.add(*polygons)
 
     def centre(b):
@@ -282,6 +297,8 @@ def mos_unit(model, width, length):
         gx, _ = centre(gates[-1])
         via1_pad(cell, gx, 0.0, True)
         pins.append(("g", gx, 0.0))
+        # The lower strip's pin moves over the left gate strip, or the two
+        # channel-end stubs of a 0.68 um device would break met2 spacing.
         dx, dy = centre(strips[0])
         via1_pad(cell, dx, dy, False)
         wire(cell, MET2, dx, dy, left_gate, dy, STUB)
@@ -346,6 +363,9 @@ def block(name, devices, order, ports):
     cell = gdstk.Cell(name)
     tokens = order.split()
     halves = Counter(token for token in tokens if token not in "|[]")
+    unplaced = sorted(set(devices) - set(halves))
+    if unplaced:
+        sys.exit(f"{name}: no place in ORDER for {' '.join(unplaced)}")
     x = 2.0
     pins = []
     group = None
@@ -394,9 +414,9 @@ def block(name, devices, order, ports):
 def grid_shape(count, centroid):
     """Rows and columns for two kinds of count units each.
 
-    A checkerboard is common-centroid when rows + columns is even. Where no
-    such grid holds exactly 2 count units, both even sides take four more
-    places and the corners become dummies.
+    A checkerboard is common-centroid when rows + columns is even. A grid of
+    two even sides may also take four places more and turn its corners into
+    dummies, at a cost of four in the squareness score.
     """
     best = None
     for extra in (0, 4):
@@ -506,7 +526,7 @@ def cap_array(name, unit, kinds, count, dummies):
 # ------------------------------------------------------------------------------
 
 def main():
-    cells = read_subcircuits(["bpf_section", "bpf_core", "ota_in", "ota_fb", "cmfb"])
+    cells = read_subcircuits(TOP)
     section = cells[TOP]
     core = cells["bpf_core"]
 
