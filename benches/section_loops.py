@@ -138,7 +138,8 @@ wrdata loops_f{code}.txt {' '.join(f'gain_{loop}' for loop in LOOPS)}
 Vdd vdd 0 {{vdd}}
 Vinj inj 0 dc 0 ac 1
 
-* vcm from a PMOS diode at 0.02 Iref, as the bias block makes it
+* vcm from a PMOS diode at 0.02 Iref, as the bias block makes it. Holding
+* vcm at AC ground instead moves every margin by under 1 degree.
 Ivcm vdd vcm {{0.02*iref}}
 XMVCM 0 0 vcm vdd sky130_fd_pr__pfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
@@ -154,21 +155,17 @@ set wr_singlescale
 """
 
 
-def margin(data, column):
+def margin(freq, gain):
     """Unity-gain frequency and phase margin of one complex loop gain."""
-    freq = data[:, 0]
-    gain = data[:, column] + 1j * data[:, column + 1]
     magnitude = np.abs(gain)
     phase = np.degrees(np.unwrap(np.angle(gain)))
     below = np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0]
-    if magnitude[0] < 1 or len(below) == 0:
-        return None, None, phase[0]
+    if magnitude[0] < 1 or len(below) == 0 or abs(phase[0]) > 90:
+        return None, None
     i = below[0]
     t = math.log(magnitude[i]) / (math.log(magnitude[i]) - math.log(magnitude[i + 1]))
     ugf = math.exp(math.log(freq[i]) + t * (math.log(freq[i + 1]) - math.log(freq[i])))
-    phase_at = phase[i] + t * (phase[i + 1] - phase[i])
-    # A negative-feedback loop starts near 0 degrees in this sign convention
-    return ugf, 180 + (phase_at - 360 * round(phase[0] / 360)), phase[0]
+    return ugf, 180 + phase[i] + t * (phase[i + 1] - phase[i])
 
 
 def main():
@@ -178,21 +175,26 @@ def main():
     netlist = text + "\n" + "".join(opened(lines, loop) for loop in LOOPS)
     folder = Path(env["SIGNOFF_DIR"])
     try:
-        spice.run(deck(env, netlist, lines[0].split()[2:]), folder, "loops")
+        log = spice.run(deck(env, netlist, lines[0].split()[2:]), folder, "loops")
     except spice.SimulationError as error:
         raise SystemExit(str(error))
+    found = spice.figures(log)
 
     worst = None
     for code in F_CODES:
         data = np.loadtxt(folder / f"loops_f{code}.txt")
         for index, loop in enumerate(LOOPS):
-            ugf, pm, start = margin(data, 1 + 2 * index)
+            offset = found.get(f"cm_{loop}_f{code}_v")
+            if offset is None or not math.isfinite(offset):
+                raise SystemExit(f"code {code}, {loop} loop: no operating point")
+            gain = data[:, 1 + 2 * index] + 1j * data[:, 2 + 2 * index]
+            ugf, pm = margin(data[:, 0], gain)
             if ugf is None:
-                raise SystemExit(f"code {code}, {loop} loop: no unity-gain crossing "
-                                 f"(gain {abs(data[0, 1 + 2 * index] + 1j * data[0, 2 + 2 * index]):.3g} "
-                                 f"at {data[0, 0]:g} Hz)")
-            print(f"code {code}, {loop} loop: dc gain {abs(data[0, 1 + 2 * index] + 1j * data[0, 2 + 2 * index]):.3g}, "
-                  f"unity gain at {ugf:.4g} Hz, phase margin {pm:.2f} deg")
+                raise SystemExit(f"code {code}, {loop} loop: no negative-feedback unity-gain "
+                                 f"crossing (gain {gain[0]:.3g} at {data[0, 0]:g} Hz)")
+            print(f"code {code}, {loop} loop: common mode {1000 * offset:+.1f} mV from vcm, "
+                  f"dc gain {abs(gain[0]):.3g}, unity gain at {ugf:.4g} Hz, "
+                  f"phase margin {pm:.2f} deg")
             print(f"pm_{loop}_f{code}_deg = {pm:.4g}")
             worst = pm if worst is None else min(worst, pm)
     print(f"pm_min_deg = {worst:.4g}")
