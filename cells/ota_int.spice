@@ -55,16 +55,4 @@ XML2B outn vctl ln   vdd  sky130_fd_pr__pfet_01v8 W=2   L=10 ad=0.58 as=0.58 pd=
 XML2C ln   vctl vdd  vdd  sky130_fd_pr__pfet_01v8 W=2   L=10 ad=0.58 as=0.58 pd=4.58  ps=4.58
 XML2D ln   vctl vdd  vdd  sky130_fd_pr__pfet_01v8 W=2   L=10 ad=0.58 as=0.58 pd=4.58  ps=4.58
 
-* wire loads
-Cw_sp  sp  vss 3f
-Cw_sn  sn  vss 3f
-Cw_dp  dp  vss 4f
-Cw_dn  dn  vss 4f
-Cw_mdp mdp vss 2f
-Cw_mdn mdn vss 2f
-Cw_mop mop vss 2f
-Cw_mon mon vss 2f
-Cw_lp  lp  vss 2f
-Cw_ln  ln  vss 2f
-
 .ends ota_int
