@@ -35,19 +35,19 @@ Xbias iref f0 f1 f2 f3 f4 g0 g1 g2 g3 g4 ibf1 ibf2 ibf3 ibg1 ibg2 ibg3 ibc vcm v
 Vcma ina 0 0
 Bapa apa 0 v=v(vcm)
 Bana ana 0 v=v(vcm)
-XcoreA apa ana oap oan iap ian vcoa vcia ibf1 ibg1 vdd 0 bpf_core
+XcoreA apa ana oap oan iap ian vcoa vcia ibf1 ibg1 ibwa vdd 0 bpf_core
 XcmoA  sap san vcm vcoa ibf1 vdd 0 cmfb
 XcmiA  iap ian vcm vcia ibf1 vdd 0 cmfb
 LoA oap sap 1e18
 LnA oan san 1e18
 CoA sap inj 1
 CnA san inj 1
-XnextA oap oan nap nan vcm ibf3 ibg3 vdd 0 bpf_section
+XnextA oap oan nap nan vcm ibf3 ibg3 ibwn vdd 0 bpf_section
 
 * copy B, internal loop open
 Bbpa bpa 0 v=v(vcm)
 Bbna bna 0 v=v(vcm)
-XcoreB bpa bna obp obn ibp ibn vcob vcib ibf2 ibg2 vdd 0 bpf_core
+XcoreB bpa bna obp obn ibp ibn vcob vcib ibf2 ibg2 ibwb vdd 0 bpf_core
 XcmoB  obp obn vcm vcob ibf2 vdd 0 cmfb
 XcmiB  sbp sbn vcm vcib ibf2 vdd 0 cmfb
 LoB ibp sbp 1e18

@@ -8,9 +8,9 @@
 Xbias iref f0 f1 f2 f3 f4 g0 g1 g2 g3 g4 ibf1 ibf2 ibf3 ibg1 ibg2 ibg3 ibc vcm vdd vss bias
 
 * filter
-Xs1 inp  inn  o1p o1n vcm ibf1 ibg1 vdd vss bpf_section
-Xs2 o1p  o1n  o2p o2n vcm ibf2 ibg2 vdd vss bpf_section
-Xs3 o2p  o2n  o3p o3n vcm ibf3 ibg3 vdd vss bpf_section
+Xs1 inp  inn  o1p o1n vcm ibf1 ibg1 ibw1 vdd vss bpf_section
+Xs2 o1p  o1n  o2p o2n vcm ibf2 ibg2 ibw2 vdd vss bpf_section
+Xs3 o2p  o2n  o3p o3n vcm ibf3 ibg3 ibw3 vdd vss bpf_section
 
 * detection
 Xcomp o3p o3n thp thn sense ibc vdd vss comparator
