@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 
 from rathmo import measure, response, spice, trim, waveform  # noqa: E402
 
-PARENTS   = ["bpf_core", "bpf_section", "bias", "rathmo"]
+PARENTS   = ["bias", "rathmo"]
 TRIM_TEMP = 27
 TRIM_VDD  = 1.8
 OUTPUT    = "v(xdut.o3p,xdut.o3n)"

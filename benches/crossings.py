@@ -19,8 +19,10 @@ CONFIG  = ROOT / "signoff" / "rathmo.toml"
 OUTPUT  = ROOT / "doc" / "crossings.rst"
 FOLDER  = ROOT / "build" / "crossings"
 
-# Command benches of the channel, run through the same environment as sign-off
-CHANNEL = ("ac",)
+# Command benches run through the same environment as sign-off, and the block
+# benches that take a corner of their own
+COMMANDS = ("ac", "cmfb")
+BLOCKS   = {"comparator_trip": ["benches/blocks/comparator_trip.py", "--seeds", "0"]}
 
 
 # ------------------------------------------------------------------------------
@@ -32,7 +34,14 @@ def configuration():
     limits = tomllib.loads((ROOT / config["include"]).read_text())
     rows = limits.get("spec", []) + config.get("spec", [])
     decks = {bench["name"]: bench["deck"] for bench in config["bench"] if "deck" in bench}
-    return config["library"]["cells"], decks, rows
+    commands = {bench["name"]: bench["command"].split()[1:] for bench in config["bench"]
+                if bench["name"] in COMMANDS}
+    pattern = config["library"]["schematic"]
+    files = [pattern.format(cell=cell) for cell in config["library"]["cells"]]
+    for cell in config.get("cell", []):
+        schematic = cell.get("schematic", pattern.format(cell=cell["name"]))
+        files += [schematic] if isinstance(schematic, str) else schematic
+    return files, decks, commands, rows
 
 
 def limit_text(rows, bench, name):
@@ -60,41 +69,47 @@ def outside(rows, bench, name, value):
 # Runs
 # ------------------------------------------------------------------------------
 
-def run_deck(case, bench, deck, cells):
+def netlist_text(files):
+    return "".join((ROOT / name).read_text() for name in files)
+
+
+def run_deck(case, bench, deck, files):
     folder = FOLDER / case / bench
     folder.mkdir(parents=True, exist_ok=True)
     title, body = (ROOT / deck).read_text().replace("$ROOT", str(ROOT)).split("\n", 1)
-    text = (f"{title}\n{spice.corner_header(case)}{spice.cell_includes(cells)}"
+    text = (f"{title}\n{spice.corner_header(case)}{netlist_text(files)}"
             f"{spice.standard_cell('sky130_fd_sc_hd__inv_1')}{body}")
     return spice.figures(spice.run(text, folder, bench))
 
 
-def run_channel(case, bench, cells):
+def run_script(case, bench, arguments, files):
     folder = FOLDER / case / bench
     folder.mkdir(parents=True, exist_ok=True)
     settings = spice.corner_settings(case)
     header = folder / "header.spice"
     netlist = folder / "cells.spice"
     header.write_text(spice.corner_header(case))
-    netlist.write_text("".join((ROOT / "cells" / f"{cell}.spice").read_text() for cell in cells))
+    netlist.write_text(netlist_text(files))
     environment = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist),
                        SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(settings["vdd"]),
                        SIGNOFF_TEMP=str(settings["temp"]), SIGNOFF_CORNER=case)
-    result = subprocess.run([sys.executable, "benches/channel.py", bench], cwd=ROOT,
+    result = subprocess.run([sys.executable] + arguments, cwd=ROOT,
                             env=environment, capture_output=True, text=True)
     (folder / "command.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
-        raise spice.SimulationError(f"channel.py {bench} exited with {result.returncode}: "
+        raise spice.SimulationError(f"{' '.join(arguments)} exited with {result.returncode}: "
                                     f"see {folder / 'command.log'}")
     return spice.figures(result.stdout)
 
 
 def run(job):
-    case, bench, deck, cells = job
+    case, bench, kind, what, files = job
     try:
-        if deck is None:
-            return job, run_channel(case, bench, cells), None
-        return job, run_deck(case, bench, deck, cells), None
+        if kind == "deck":
+            return job, run_deck(case, bench, what, files), None
+        if kind == "block":
+            what = what + ["--corners", case, "--folder", str(FOLDER / case / bench)]
+        return job, run_script(case, bench, what, files), None
     except (spice.SimulationError, subprocess.TimeoutExpired) as error:
         return job, {}, str(error)
 
@@ -120,7 +135,7 @@ def record(results, rows):
              "     - Figures",
              "     - Result"]
     misses = 0
-    for (case, bench, _, _), found, error in results:
+    for (case, bench, _, _, _), found, error in results:
         if error:
             figures, verdict = error, "did not run"
             misses += 1
@@ -149,10 +164,12 @@ def main():
     parser.add_argument("--jobs", type=int, default=2)
     arguments = parser.parse_args()
 
-    cells, decks, rows = configuration()
-    jobs = [(case, bench, None, cells) for case in arguments.crossings for bench in CHANNEL]
-    jobs += [(case, bench, deck, cells) for case in arguments.crossings
-             for bench, deck in decks.items()]
+    files, decks, commands, rows = configuration()
+    jobs = []
+    for case in arguments.crossings:
+        jobs += [(case, bench, "command", what, files) for bench, what in commands.items()]
+        jobs += [(case, bench, "block", what, files) for bench, what in BLOCKS.items()]
+        jobs += [(case, bench, "deck", what, files) for bench, what in decks.items()]
     with ThreadPoolExecutor(arguments.jobs) as pool:
         results = list(pool.map(run, jobs))
 

@@ -6,10 +6,12 @@ Rathmo plan review findings
 ===========
 
 The plan was reviewed before design work by reading and hand calculation,
-without circuit simulation. The findings and the second set of cases found
-later in the same way are listed below, each with the failing case, its
-severity, the fix and the run that covers it. Severity is *blocking* where a
-row of the specification fails on some parts, *degrading* where margin is lost.
+without circuit simulation (R1 to R8, C1 to C4). A second round read the
+first cut as built, with short runs of single blocks, and then revision 2 of
+the plan by hand (N1 to N3, B1 to B4). The findings are listed below, each
+with the failing case, its severity, the fix and the run that covers it.
+Severity is *blocking* where a row of the specification fails on some parts,
+*degrading* where margin is lost.
 
 .. list-table::
    :header-rows: 1
@@ -41,8 +43,8 @@ row of the specification fails on some parts, *degrading* where margin is lost.
      - blocking (some parts)
      - gm3 = gm4. In this design gm2 = gm3 = gm4 and C1 = C2/Q^2, which gives
        the same DC gain of 8.9 and swing of 0.464 of the output.
-     - thd row at every corner, threshold row; the mismatch run of the THD
-       bench is not built yet (pending ``thd_mismatch``)
+     - thd row at every corner, thd_mismatch row (10 samples), threshold
+       row and its internal node row
    * - R4
      - A degenerated pair at k = 3.4 compresses the output by 4.6% at the
        200 mV trip level, which a small-signal threshold cannot see.
@@ -69,9 +71,9 @@ row of the specification fails on some parts, *degrading* where margin is lost.
    * - R8
      - vcm asked to charge the off-chip input network at power-up.
      - blocking
-     - vcm carries no load, benches bias the inputs from a copy of vcm through
-       1 kOhm.
-     - startup row
+     - Superseded by N2. The vcm pin is buffered and the benches bias the
+       inputs from the pin itself.
+     - startup row, vcm_drive row
    * - C1
      - The trim needs the gain of the filter, but no pin of the top level
        gives S3's output to a tester, and a trip search through sense adds
@@ -101,13 +103,69 @@ row of the specification fails on some parts, *degrading* where margin is lost.
      - The offset of S2 gives OTA3 of S3 a second harmonic of up to 1.1% of
        200 mV, and the THD row has no mismatch.
      - blocking (some parts)
-     - Proposed: gm3 = 3 gm4 with C1 tripled, and mismatch samples in the THD
+     - gm3 = 3 gm4 with C1 tripled (see N1), and mismatch samples in the THD
        bench.
-     - still open, pending ``thd_mismatch``. The THD bench run by hand on six
-       mismatch seeds gave 0.25% to 0.41% at tt, and 0.34% to 0.49% on three
-       seeds at slow_cold, where the other three failed to trim (section 2.3
-       of the design notes). ota_fb has about four times the range the case
-       assumed, so the fix was not applied.
+     - thd_mismatch row, 10 fixed-seed samples at tt, each at most 1%
+   * - N1
+     - The internal node of S2 and S3 carries gm1/gm3 = 8.9 times the previous
+       section's output offset (about 11 mV sigma). A section at tt with 33 mV
+       of input DC moved its peak from 112 Hz to 100 Hz, and collapsed to a
+       low-pass at 55 mV.
+     - blocking (some parts)
+     - OTA2 is its own cell, ``ota_int``, with four times the mirror and load
+       area. OTA3 is three ota_fb and C1 is tripled, which keeps f0 and Q and
+       divides the internal node's DC gain by three.
+     - int_dc row on the 30 threshold samples, with the working range taken
+       from the section bench (design notes 1.14)
+   * - N2
+     - vcm sourced about 0.2 nA and moved about 120 mV from 0 C to 70 C, and
+       every bench copied it through an ideal amplifier, which hid both.
+     - blocking (application)
+     - ``vcm_buffer`` drives the pin with at least 10 nA both ways. The
+       benches drive the inputs from a floating source returned to the pin
+       through 10 MOhm each, with 1 kOhm leads and 2 pF pads, and apply the
+       threshold as a floating source on each side of the pin.
+     - vcm_drive row at every corner, and every channel bench
+   * - N3
+     - The comment on the vcm diode's well tie claimed a compensation that the
+       models do not show, and the design notes gave a drift per section that
+       did not reproduce the measured gain spread.
+     - degrading (record)
+     - The claim is removed and design notes 2.1 gives the decomposition at
+       tt with the codes held (kappa_w, vcm, supply).
+     - design notes 2.1 and the drift table of design notes 1.12
+   * - B1
+     - The well replica's own offset (4 mV sigma, 10.3 mV with mirrors and
+       loads) swamps a 35 mV comparison in the gm servo, and the loop can
+       change sign at start-up.
+     - blocking
+     - The replicas take about 150 mV on the wells and 30 mV on the NMOS gates
+       from one divider, the well replica is sized for 2 mV sigma, and a
+       start-up path covers the replica offset.
+     - code_margin rows (trim codes at least 4 from either end), servo_pm and
+       startup rows
+   * - B2
+     - The sections' copy chain sat outside the servo loop, so supply moved
+       the tails of the sections and not the replica's.
+     - degrading
+     - The replica tail runs through the same cascoded chain of equal units at
+       the same node voltages as the sections' tails.
+     - gain_mid at every corner, drift table of design notes 1.12
+   * - B3
+     - A servo that holds K leaves the drift of gm1 in f0, and an NMOS replica
+       biased apart from OTA1 moves that path's drift into K.
+     - degrading (band edges)
+     - The NMOS replica is fed from If through a copy of OTA1's own diode and
+       tail units, so F trims f0 and G trims K independently.
+     - f_low and f_high at every corner, drift table of design notes 1.12
+   * - B4
+     - A 4 mV sigma budget for S3's output offset was out of reach with one
+       cell for OTA2 to OTA4 (10.3 mV sigma from pair, mirrors, loads and
+       tails).
+     - degrading
+     - The budget is 6.5 mV sigma, and OTA2 is its own cell with four times
+       the mirror and load area, its loads on the internal node's loop.
+     - threshold row (30 samples), offset terms in design notes 1.14
 
 2. Trim estimate at Q plus 10%
 ==============================
