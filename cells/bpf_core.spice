@@ -12,9 +12,20 @@
 * local bias
 XMF  ibf ibf vss vss sky130_fd_pr__nfet_01v8 W=2    L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ If diode, IC 0.2, master of cmfb tails
 XMG  ibg ibg vss vss sky130_fd_pr__nfet_01v8 W=1.8  L=20 ad=0.52 as=0.52 pd=4.18 ps=4.18 $ Ig diode, sets K = gm1/gm4 near 8.9
-XMP  pb  ibf vss vss sky130_fd_pr__nfet_01v8 W=0.68 L=20 ad=0.20 as=0.20 pd=1.94 ps=1.94 $ unit, 0.34 If into the pb diode
+* ota_fb tail chain: ibw into a diode unit, four copy units into the pb
+* master. Each unit is two devices in series with one gate, so the upper one
+* cascodes the lower and the copies hold their ratio while pb moves.
+XMW_0  wm   ibw  vss  vss sky130_fd_pr__nfet_01v8 W=4    L=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ ibw diode unit
+XMW_1  ibw  ibw  wm   vss sky130_fd_pr__nfet_01v8 W=4    L=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMC1_0 c1   ibw  vss  vss sky130_fd_pr__nfet_01v8 W=4    L=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy unit, four in all
+XMC1_1 pb   ibw  c1   vss sky130_fd_pr__nfet_01v8 W=4    L=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMC2_0 c2   ibw  vss  vss sky130_fd_pr__nfet_01v8 W=4    L=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMC2_1 pb   ibw  c2   vss sky130_fd_pr__nfet_01v8 W=4    L=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMC3_0 c3   ibw  vss  vss sky130_fd_pr__nfet_01v8 W=4    L=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMC3_1 pb   ibw  c3   vss sky130_fd_pr__nfet_01v8 W=4    L=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMC4_0 c4   ibw  vss  vss sky130_fd_pr__nfet_01v8 W=4    L=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMC4_1 pb   ibw  c4   vss sky130_fd_pr__nfet_01v8 W=4    L=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPB pb  pb  vdd vdd sky130_fd_pr__pfet_01v8 W=2    L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ master of the ota_fb tails, 1:1
-XMW  ibw ibw vss vss sky130_fd_pr__nfet_01v8 W=2    L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ibw diode, holds the port until the ota_fb tail chain moves to it
 
 * transconductors
 X1  inp  inn  outp outn vctlo ibg vdd vss ota_in
@@ -27,7 +38,9 @@ X4  outn outp outp outn vctlo pb  vdd vss ota_fb
 * OTA3 is three ota_fb and C1 three times as large, which keeps f0 and Q and
 * divides the internal node's DC gain from the input by three.
 * integrating capacitors, cross-connected halves of 0.2 pF units
-XC1A001 intp intn sky130_fd_pr__cap_mim_m3_1 W=9.8 L=9.8 $ C1 half, 133 units, 26.55 pF
+* C1 has 132 units a half, an even count, so that the two halves fill a
+* common-centroid checkerboard (12 x 22 units).
+XC1A001 intp intn sky130_fd_pr__cap_mim_m3_1 W=9.8 L=9.8 $ C1 half, 132 units, 26.35 pF
 XC1A002 intp intn sky130_fd_pr__cap_mim_m3_1 W=9.8 L=9.8
 XC1A003 intp intn sky130_fd_pr__cap_mim_m3_1 W=9.8 L=9.8
 XC1A004 intp intn sky130_fd_pr__cap_mim_m3_1 W=9.8 L=9.8
@@ -159,8 +172,7 @@ XC1A129 intp intn sky130_fd_pr__cap_mim_m3_1 W=9.8 L=9.8
 XC1A130 intp intn sky130_fd_pr__cap_mim_m3_1 W=9.8 L=9.8
 XC1A131 intp intn sky130_fd_pr__cap_mim_m3_1 W=9.8 L=9.8
 XC1A132 intp intn sky130_fd_pr__cap_mim_m3_1 W=9.8 L=9.8
-XC1A133 intp intn sky130_fd_pr__cap_mim_m3_1 W=9.8 L=9.8
-XC1B001 intn intp sky130_fd_pr__cap_mim_m3_1 W=9.8 L=9.8 $ C1 half, 133 units, 26.55 pF
+XC1B001 intn intp sky130_fd_pr__cap_mim_m3_1 W=9.8 L=9.8 $ C1 half, 132 units, 26.35 pF
 XC1B002 intn intp sky130_fd_pr__cap_mim_m3_1 W=9.8 L=9.8
 XC1B003 intn intp sky130_fd_pr__cap_mim_m3_1 W=9.8 L=9.8
 XC1B004 intn intp sky130_fd_pr__cap_mim_m3_1 W=9.8 L=9.8
@@ -292,7 +304,6 @@ XC1B129 intn intp sky130_fd_pr__cap_mim_m3_1 W=9.8 L=9.8
 XC1B130 intn intp sky130_fd_pr__cap_mim_m3_1 W=9.8 L=9.8
 XC1B131 intn intp sky130_fd_pr__cap_mim_m3_1 W=9.8 L=9.8
 XC1B132 intn intp sky130_fd_pr__cap_mim_m3_1 W=9.8 L=9.8
-XC1B133 intn intp sky130_fd_pr__cap_mim_m3_1 W=9.8 L=9.8
 XC2A01 outp outn sky130_fd_pr__cap_mim_m3_1 W=9.8 L=9.8 $ C2 half, 8 units, 1.60 pF
 XC2A02 outp outn sky130_fd_pr__cap_mim_m3_1 W=9.8 L=9.8
 XC2A03 outp outn sky130_fd_pr__cap_mim_m3_1 W=9.8 L=9.8
