@@ -53,7 +53,7 @@ sim: venv
 gds: $(GDS)
 
 $(GDS): layout/bpf_section.py cells/bpf_section.spice cells/bpf_core.spice \
-        cells/ota_in.spice cells/ota_fb.spice cells/cmfb.spice | venv
+        cells/ota_in.spice cells/ota_int.spice cells/ota_fb.spice cells/cmfb.spice | venv
 	$(PYTHON) layout/bpf_section.py
 
 png: $(GDS)

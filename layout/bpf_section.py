@@ -78,15 +78,29 @@ ORDER = {
               "XMD1 XMI1 XMD2 XMI2 XMI2 XMD2 XMI1 XMD1 | "
               "XML1A XML2A XML2B XML1B",
 
-    # ota_fb: one n-well for each input, mirrored about the centre; both
-    # mirrors (XMN1 to XMN3, XMN2 to XMN4) share the centre
-    "ota_fb": "XMT1 XML1 XMN1 XMN4 [ XMD1 XMI1 ] [ XMI2 XMD2 ] XMN2 XMN3 XML2 XMT2",
+    # ota_fb: one n-well for each input, mirrored about the centre. The
+    # mirror devices are split in halves, one on each side, so both diodes
+    # and both copies share the centre. Tails and loads are single W = 2 um
+    # PMOS, the narrowest with a model at L = 20 um and the width of their
+    # masters, so they stand as mirrored pairs next to the wells.
+    "ota_fb": "XMN1 XMN3 XMN4 XMN2 | XML1 XMT1 [ XMD1 XMI1 ] [ XMI2 XMD2 ] XMT2 XML2 | "
+              "XMN2 XMN4 XMN3 XMN1",
+
+    # ota_int: the pair as in ota_fb, mirrors and loads as unit arrays in
+    # ABBA order about the centre, upper and lower devices of each series
+    # pair mirrored across it
+    "ota_int": "XML1A XML2A XML2C XML1C | "
+               "XMN1A XMN3A XMN2A XMN4A XMN4C XMN2C XMN3C XMN1C | "
+               "XMT1 [ XMD1 XMI1 ] [ XMI2 XMD2 ] XMT2 | "
+               "XMN1D XMN3D XMN2D XMN4D XMN4B XMN2B XMN3B XMN1B | "
+               "XML1D XML2D XML2B XML1B",
 
     # cmfb: detector pairs mirrored about the load reference diode
     "cmfb":   "XMA1 XMA2 XMTA XMP XMTB XMB2 XMB1",
 
-    # local bias of the core
-    "bias":   "XMF XMG XMW XMP XMPB",
+    # local bias of the core; the ibw diode unit sits among its four copies
+    "bias":   "XMF XMG | XMC1_0 XMC1_1 XMC2_0 XMC2_1 XMW_0 XMW_1 "
+              "XMC3_1 XMC3_0 XMC4_1 XMC4_0 | XMPB",
 }
 
 # Capacitor arrays by the nets of their two unit kinds (top plate first)
@@ -94,6 +108,7 @@ ARRAYS = {
     "c1_array": dict(kinds=[("intp", "intn"), ("intn", "intp")], dummies=True),
     "c2_array": dict(kinds=[("outp", "outn"), ("outn", "outp")], dummies=True),
     "cm_array": dict(kinds=[("outp", "vss"), ("outn", "vss")], dummies=False),
+    "ci_array": dict(kinds=[("intp", "vss"), ("intn", "vss")], dummies=False),
 }
 
 
