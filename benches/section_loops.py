@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# section_loops.py : common-mode loop margins of the drawn section
+# section_loops.py : common-mode loop margins and f0 of the drawn section
 # ------------------------------------------------------------------------------
 
 import math
@@ -17,6 +17,7 @@ from rathmo import spice  # noqa: E402
 
 SECTION = "bpf_section"
 F_CODES = (0, 31)
+F0_CODE = 16
 G_CODE  = 16
 
 # loop name: cmfb instance and the node pair its detector reads
@@ -92,10 +93,15 @@ def opened(lines, loop):
 # ------------------------------------------------------------------------------
 
 def bias(tag):
-    """If, Ig and Iw for one section from the bench reference."""
+    """If, Ig and Iw for one section from the bench reference.
+
+    The core copies ibw four times into the pb master, so Iw = 0.085 If puts
+    0.34 If in every ota_fb tail, the current the fixed If copy gave them
+    before the gm servo took over.
+    """
     return (f"Ibf{tag} vdd ibf{tag} {{iref*(0.69+0.02*fcode)}}\n"
             f"Ibg{tag} vdd ibg{tag} {{iref*(0.69+0.02*fcode)*(0.922+0.005*{G_CODE})}}\n"
-            f"Ibw{tag} vdd ibw{tag} {{iref*(0.69+0.02*fcode)}}\n")
+            f"Ibw{tag} vdd ibw{tag} {{0.085*iref*(0.69+0.02*fcode)}}\n")
 
 
 def deck(env, netlist, ports):
@@ -119,6 +125,18 @@ Xnext{tag} out{tag}p out{tag}n next{tag}p next{tag}n vcm ibf{tag}n ibg{tag}n ibw
         measures.append(f"let gain_{loop} = -({node(node_p)}+{node(node_n)})"
                         f"/(v(xdut{tag}.sense_p)+v(xdut{tag}.sense_n))")
         probes.append(f"let cm_{loop} = ({node(node_p)}+{node(node_n)})/2-v(vcm)")
+    # The closed section has a vcm of its own, so that neither its drive nor
+    # the loop injection reaches the other through the high-impedance vcm.
+    rows.append(f"""* closed section for f0, loaded by the next section
+{bias('f')}{bias('fn')}Ivcmf vdd vcmf {{0.02*iref}}
+XMVCMF 0 0 vcmf vdd sky130_fd_pr__pfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Vfp srcfp vcmf dc 0 ac 0.5
+Vfn srcfn vcmf dc 0 ac 0.5 180
+Rfp srcfp infp 10k
+Rfn srcfn infn 10k
+Xf0 infp infn outfp outfn vcmf ibff ibgf ibwf vdd 0 {SECTION}
+Xnextf outfp outfn nextfp nextfn vcmf ibffn ibgfn ibwfn vdd 0 {SECTION}
+""")
     runs = []
     for code in F_CODES:
         runs.append(f"""alterparam fcode={code}
@@ -129,6 +147,12 @@ op
 ac dec 40 1 10meg
 {chr(10).join(measures)}
 wrdata loops_f{code}.txt {' '.join(f'gain_{loop}' for loop in LOOPS)}
+""")
+    runs.append(f"""alterparam fcode={F0_CODE}
+reset
+ac dec 1000 20 1k
+let response = mag(v(outfp)-v(outfn))
+wrdata section_f{F0_CODE}.txt response
 """)
     return f"""section common-mode loops
 {header}
@@ -168,6 +192,17 @@ def margin(freq, gain):
     return ugf, 180 + phase[i] + t * (phase[i + 1] - phase[i])
 
 
+def peak(freq, magnitude):
+    """Frequency of the response peak, from a parabola in log frequency."""
+    i = int(np.argmax(magnitude))
+    if i == 0 or i == len(freq) - 1:
+        return None
+    x = np.log(freq[i - 1:i + 2])
+    y = np.log(magnitude[i - 1:i + 2])
+    a, b, _ = np.polyfit(x, y, 2)
+    return math.exp(-b / (2 * a))
+
+
 def main():
     env = environment()
     text = Path(env["SIGNOFF_NETLIST"]).read_text()
@@ -198,6 +233,13 @@ def main():
             print(f"pm_{loop}_f{code}_deg = {pm:.4g}")
             worst = pm if worst is None else min(worst, pm)
     print(f"pm_min_deg = {worst:.4g}")
+
+    data = np.loadtxt(folder / f"section_f{F0_CODE}.txt")
+    f0 = peak(data[:, 0], data[:, 1])
+    if f0 is None:
+        raise SystemExit(f"code {F0_CODE}: no response peak between 20 Hz and 1 kHz")
+    print(f"code {F0_CODE}: peak gain {data[:, 1].max():.3f} at {f0:.2f} Hz")
+    print(f"f0_hz = {f0:.5g}")
 
 
 if __name__ == "__main__":
