@@ -127,10 +127,33 @@ ran. They are held in control variables instead.
 --------------------------------
 
 The first section is drawn by ``layout/bpf_section.py`` from the kit's Magic
-device generators and measures 328 um by 316 um. Each device type is one unit
-cell, the three ota_fb rows are one cell, and C1, C2 and the common-mode
-capacitors are arrays of one 0.2 pF MIM unit (W = L = 9.8 um). These failures
-were met while it was drawn.
+device generators and measures 547.5 um by 451.8 um. Each device type is one
+unit cell, and the four ota_fb rows (OTA3 as three in parallel, and OTA4) are
+one cell. C1, C2 and the common-mode capacitors of both node pairs are arrays
+of one 0.2 pF MIM unit (W = L = 9.8 um). The matching is drawn as follows.
+
+- OTA1's pair and degeneration are split in halves and interdigitated about
+  the centre of their row, with tails and loads in ABBA order.
+- Each well-driven pair (ota_fb and ota_int) has one n-well for each input,
+  holding its input and degeneration device. The two wells are mirror images
+  about the row centre, so their perimeters are equal.
+- The mirrors of ota_fb are split in halves, one on each side of the wells,
+  so both diodes and both copies share the centre. The mirror and load arrays
+  of ota_int are placed in ABBA order about the centre, with the upper and
+  lower device of each series pair mirrored across it.
+- The tails and loads of ota_fb are single W = 2 um PMOS, placed as mirrored
+  pairs next to the wells. They cannot be split: a PMOS of W = 1 um at
+  L = 10 um carries 1.6 times the current of a W = 2 um device at the same
+  bias (tt and ss), so split loads would no longer copy the cmfb diode, and a
+  PMOS under W = 2 um at L = 20 um stops the simulation at ss.
+- The ibw diode unit is centred among its four copy units.
+- C1 is a checkerboard of 12 by 22 units inside a ring of 72 dummies, and C2
+  one of 4 by 4 units inside 20 dummies. The dummies are tied to vss.
+  Because an odd count a half has no common-centroid checkerboard, C1 has
+  132 units a half, 0.75% under the 133 of its sizing, and
+  ``cells/bpf_core.spice`` carries the same count.
+
+These failures were met while the section was drawn.
 
 - The body pin of each device was placed on the guard-ring side with the
   largest x, a value the ring's top and bottom sides share. On the L = 4 um
@@ -149,33 +172,50 @@ were met while it was drawn.
 - The dummy MIM units were first left floating with their plates shorted.
   LVS accepts them, but ngspice found the extracted netlist singular at
   those nodes. The dummies are now tied to vss on met2 under the edge row.
-- Magic adds 9.1 fF between the plates of every MIM unit, from met4 over the
-  capm area, to the 199.5 fF of the device model. The capm top plate lies
-  between those layers, so the figure is probably too high, but it is the
-  netlist that sign-off simulates. With the coupling of the bands it adds
-  1.25 pF (6.8%) across C1 and 0.31 pF (6.6%) across C2 and its common-mode
-  share. One section at tt and F = 16 peaks at 108.4 Hz extracted against
-  117.5 Hz on the schematic (-7.7%), which narrows the trim margin of
-  section 2.3.
-- The bottom plates put 258 fF from each internal node to vss, which the
-  schematic does not carry. The internal common-mode loop crosses over at
-  16 kHz instead of 45 kHz, and its margin rises from 48 degrees on the
-  schematic to 67 degrees extracted (tt, F = 31).
+- The closed section that gives the f0 figure first shared vcm with the
+  opened loops. vcm is a PMOS diode at 0.2 nA, so the drive of either reached
+  the other and moved the internal loop's margin by 2 degrees. The closed
+  section now has a vcm of its own.
+
+Magic adds 9.1 fF between the plates of every MIM unit, from met4 over the
+capm area, to the 199.5 fF of the device model. The capm top plate lies
+between those layers, so the figure is probably too high, but it is the
+netlist that sign-off simulates. With the coupling of the bands it adds
+3.60 pF (6.6%) across C1 and its common-mode share, and 0.35 pF (7.5%) across
+C2 and its common-mode share. One section at tt and F = 16 peaks at 115.1 Hz
+extracted against 126.8 Hz on the schematic (-9.2%, the section bench in
+``signoff run signoff/bpf_section.toml`` and in ``signoff sim
+signoff/bpf_section.toml section --corner tt --schematic``), which narrows the
+trim margin of section 2.3. The schematic figure was 117.5 Hz before the ibw
+chain. In an operating point of the schematic section at tt and F = 16,
+Iw = 0.085 If gives every ota_fb tail 3.53 nA, where the former W = 0.68 um
+copy of If gave 3.16 nA.
+
+Extraction also adds 0.85 pF on intp and 0.82 pF on intn to vss, mostly the
+bottom plates of C1, to the 3 pF of each internal common-mode array. The
+internal loop crosses over at 1.24 kHz instead of 1.58 kHz on the schematic,
+and its margin falls from 77.6 degrees to 73.8 degrees (tt, F = 0). The output
+loop now sums twelve load units, since OTA3 is tripled, and its margin is
+about 53 degrees on the schematic as well as extracted.
 
 The common-mode loops of the extracted section, opened at the detector gates
-of one cmfb and loaded by a second extracted section, give these margins
-(``benches/section_loops.py``, G = 16):
+of one cmfb and loaded by a second extracted section, give the margins below
+(``benches/section_loops.py`` in ``signoff run signoff/bpf_section.toml``,
+G = 16, Iw = 0.085 If).
 
-=========== ====== ================ ================== ================
-Corner      F      Output loop      Internal loop      Smallest (deg)
-=========== ====== ================ ================== ================
-tt          0      64.5 at 3.9 kHz  67.8 at 8.8 kHz
-tt          31     63.7 at 7.2 kHz  66.8 at 16.1 kHz   63.7
-slow_cold   0      65.4 at 3.2 kHz  67.0 at 7.8 kHz
-slow_cold   31     64.9 at 5.9 kHz  66.2 at 14.3 kHz   64.9
-fast_hot    0      64.1 at 4.7 kHz  69.1 at 9.6 kHz
-fast_hot    31     63.0 at 8.6 kHz  67.9 at 17.7 kHz   63.0
-=========== ====== ================ ================== ================
+=========== ====== ================= ================== ================
+Corner      F      Output loop       Internal loop      Smallest (deg)
+=========== ====== ================= ================== ================
+tt          0      53.6 at 4.8 kHz   73.8 at 1.24 kHz
+tt          31     52.8 at 8.7 kHz   73.0 at 2.16 kHz   52.8
+slow_cold   0      56.5 at 4.0 kHz   75.6 at 1.03 kHz
+slow_cold   31     56.0 at 7.2 kHz   74.7 at 1.78 kHz   56.0
+fast_hot    0      52.0 at 5.7 kHz   72.9 at 1.46 kHz
+fast_hot    31     50.9 at 10.4 kHz  72.0 at 2.54 kHz   50.9
+=========== ====== ================= ================== ================
+
+The same run gives the extracted section's f0 at F = 16 as 115.1 Hz at tt,
+96.0 Hz at slow_cold and 141.2 Hz at fast_hot.
 
 2. Open design problems
 =======================
