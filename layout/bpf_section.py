@@ -448,6 +448,8 @@ def grid_shape(count, centroid):
                 continue
             shape = (columns - rows + extra, rows, columns, extra)
             best = min(best, shape) if best else shape
+    if best is None:
+        sys.exit(f"no common-centroid grid for two kinds of {count} units")
     _, rows, columns, extra = best
     return rows, columns, extra > 0
 
