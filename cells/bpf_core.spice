@@ -322,7 +322,7 @@ XC2B07 outn outp sky130_fd_pr__cap_mim_m3_1 W=9.8 L=9.8
 XC2B08 outn outp sky130_fd_pr__cap_mim_m3_1 W=9.8 L=9.8
 
 * Each output also has 3 pF to vss. The common-mode loop of the output pair
-* sums the currents of eight loads, so it needs that capacitance for 60 degrees
+* sums the currents of twelve loads, so it needs that capacitance for 50 degrees
 * of margin. Differentially it counts as 1.5 pF of C2.
 XCMP01 outp vss sky130_fd_pr__cap_mim_m3_1 W=9.8 L=9.8 $ 3 pF common-mode load, 15 units
 XCMP02 outp vss sky130_fd_pr__cap_mim_m3_1 W=9.8 L=9.8
