@@ -27,7 +27,7 @@ G_CODE          = 16
 THRESHOLD       = 0.2       # V, thp - thn
 LEAD            = 1e3       # ohm
 
-# input DC sweep of S1
+# input DC sweep of S1, both signs
 SWEEP_STEP      = 2.5e-3    # V
 SWEEP_TOP       = 60e-3     # V
 AC_POINTS       = 200       # a decade
@@ -98,8 +98,20 @@ def cells(replace=None):
     return text
 
 
-def deck(corner, control, seed=None, replace=None):
+def deck(corner, control, seed=None, replace=None, reference=None):
+    """The channel at mid codes.
+
+    The threshold is a floating source on the vcm pin. With reference given,
+    it sits on a fixed source at that voltage instead, which leaves vcm
+    unloaded by the comparator's input capacitance.
+    """
     vdd = spice.CORNERS[corner]["vdd"]
+    if reference is None:
+        threshold = (f"Vthp  thp  vcm dc {THRESHOLD / 2}\n"
+                     f"Vthn  thn  vcm dc {-THRESHOLD / 2}\n")
+    else:
+        threshold = (f"Vthp  thp  0 dc {reference + THRESHOLD / 2:.6f}\n"
+                     f"Vthn  thn  0 dc {reference - THRESHOLD / 2:.6f}\n")
     if seed is None:
         header = spice.corner_header(corner)
     else:
@@ -116,14 +128,14 @@ Vref  aux  0 {vdd}
 Vld   vld  0 {vdd}
 Biref aux  iref i={{10n*(temper+273.15)/300.15}}
 
-* Input and threshold are floating sources on the vcm pin, and the input
-* passes the lead resistance.
+* input on the vcm pin through the leads
 Vsp   sp   vcm dc 0 ac 0.5
 Vsn   sn   vcm dc 0 ac -0.5
 Rlp   sp   inp {LEAD:g}
 Rln   sn   inn {LEAD:g}
-Vthp  thp  vcm dc {THRESHOLD / 2}
-Vthn  thn  vcm dc {-THRESHOLD / 2}
+
+* threshold
+{threshold}
 
 * fixed code
 {bits(F_CODE, "f", vdd)}{bits(G_CODE, "g", vdd)}
@@ -159,18 +171,23 @@ def operating_point(tag, sections=SECTIONS):
 # ------------------------------------------------------------------------------
 
 def sweep_steps():
+    """Input DC steps, zero first, then outwards on each side."""
     count = int(round(SWEEP_TOP / SWEEP_STEP))
-    return [i * SWEEP_STEP for i in range(count + 1)]
+    return [0.0] + [sign * i * SWEEP_STEP for sign in (1, -1) for i in range(1, count + 1)]
 
 
-def sweep_deck(corner):
+def vcm_deck(corner):
+    return deck(corner, 'op\nlet level = v(vcm)\necho "vcm_v = $&level"\n')
+
+
+def sweep_deck(corner, reference=None):
     control = ""
     for i, vd in enumerate(sweep_steps()):
         control += input_dc(vd)
         control += operating_point(f"step{i}", SECTIONS[:1])
         control += (f"ac dec {AC_POINTS} {AC_START:g} {AC_STOP:g}\n"
                     f"wrdata step{i}.txt mag(v(xdut.o1p,xdut.o1n))\n")
-    return deck(corner, control)
+    return deck(corner, control, reference=reference)
 
 
 def sample_deck(seed):
@@ -270,18 +287,18 @@ def crossing(x0, x1, y0, y1, limit):
 def working_range(steps):
     """Internal node DC at the first step where the response moves too far.
 
-    steps: (input DC, internal DC, peak Hz, peak dB) from zero input upwards.
-    The frequency and gain shifts are interpolated to their limits between
-    the last step inside and the first outside, and the internal node DC is
-    read at the smaller of the two input DC values found. A collapsed step
-    ends the range at the step before it.
+    steps: (input DC, internal DC, internal common mode, peak Hz, peak dB)
+    from zero input outwards on one side. The frequency and gain shifts are
+    interpolated to their limits between the last step inside and the first
+    outside, and the internal node levels are read at the input DC nearer
+    zero. A collapsed step ends the range at the step before it.
     """
-    reference_f, reference_g = steps[0][2], steps[0][3]
+    reference_f, reference_g = steps[0][3], steps[0][4]
 
     def shifts(step):
-        if step[2] is None:
+        if step[3] is None:
             return math.inf, math.inf
-        return abs(step[2] / reference_f - 1) / PEAK_SHIFT, abs(step[3] - reference_g) / GAIN_SHIFT
+        return abs(step[3] / reference_f - 1) / PEAK_SHIFT, abs(step[4] - reference_g) / GAIN_SHIFT
 
     for previous, step in zip(steps, steps[1:]):
         before, after = shifts(previous), shifts(step)
@@ -289,9 +306,14 @@ def working_range(steps):
             continue
         limits = [previous[0] if math.isinf(a) else crossing(previous[0], step[0], b, a, 1.0)
                   for b, a in zip(before, after) if a > 1]
-        vd = min(limits)
-        internal = np.interp(vd, [previous[0], step[0]], [previous[1], step[1]])
-        return vd, internal
+        vd = min(limits, key=abs)
+        span = [previous[0], step[0]]
+        if span[0] > span[1]:
+            span.reverse()
+            previous, step = step, previous
+        internal = np.interp(vd, span, [previous[1], step[1]])
+        common = np.interp(vd, span, [previous[2], step[2]])
+        return vd, internal, common
     return None
 
 
@@ -328,40 +350,54 @@ class Record:
         self.failures.append(f"{name}: {reason}")
 
 
-def judge_sweep(record, corner, found, folder):
+def judge_sweep(record, name, found, folder):
+    """Working range on both sides; the smaller internal node DC of the two."""
     steps = []
     for i, vd in enumerate(sweep_steps()):
-        internal = need(found, f"step{i}_s1_int_v", corner)
-        found_peak = peak(folder / f"{corner}.sweep" / f"step{i}.txt")
+        internal = need(found, f"step{i}_s1_int_v", name)
+        common = need(found, f"step{i}_s1_int_cm_v", name)
+        found_peak = peak(folder / name / f"step{i}.txt")
         if i == 0 and found_peak is None:
-            raise RuntimeError(f"{corner}: no band-pass peak at zero input DC")
+            raise RuntimeError(f"{name}: no band-pass peak at zero input DC")
         frequency, gain = found_peak or (None, None)
-        steps.append((vd, internal, frequency, gain))
-        label = f"{corner}.vin{vd * 1e3:g}mv"
+        steps.append((vd, internal, common, frequency, gain))
+        label = f"{name}.vin{vd * 1e3:g}mv"
         record.put(f"{label}_int_mv", internal * 1e3)
         if found_peak is None:
             record.put(f"{label}_collapsed", 1)
         else:
             record.put(f"{label}_peak_hz", frequency)
             record.put(f"{label}_peak_db", gain)
-    limit = working_range(steps)
-    if limit is None:
-        record.fail(f"{corner}.range", "response never left its window up to "
-                                       f"{SWEEP_TOP * 1e3:g} mV")
-        return None
-    record.put(f"{corner}.range_vin_mv", limit[0] * 1e3)
-    record.put(f"{corner}.range_int_mv", limit[1] * 1e3)
-    return limit[1]
+
+    sides = {"high": [steps[0]] + [step for step in steps if step[0] > 0],
+             "low":  [steps[0]] + [step for step in steps if step[0] < 0]}
+    smallest = math.inf
+    for side, ordered in sides.items():
+        limit = working_range(ordered)
+        if limit is None:
+            record.fail(f"{name}.range_{side}", "response never left its window up to "
+                                                f"{SWEEP_TOP * 1e3:g} mV")
+            continue
+        vd, internal, common = limit
+        record.put(f"{name}.range_{side}_vin_mv", vd * 1e3)
+        record.put(f"{name}.range_{side}_int_mv", internal * 1e3)
+        record.put(f"{name}.range_{side}_intp_vcm_mv", (common + internal / 2) * 1e3)
+        record.put(f"{name}.range_{side}_intn_vcm_mv", (common - internal / 2) * 1e3)
+        smallest = min(smallest, abs(internal))
+    return smallest if math.isfinite(smallest) else None
 
 
 def judge_samples(record, found_by_seed, seeds, working):
     offsets = {name: [] for name, _, _ in SECTIONS}
     internals = {name: [] for name, _, _ in SECTIONS}
     worst = []
+    common_worst = 0.0
     for seed, found in sorted(found_by_seed.items()):
         run = f"tt.seed{seed}"
         largest = 0.0
         for name, _, _ in SECTIONS:
+            common = need(found, f"dc0_{name}_int_cm_v", run) * 1e3
+            common_worst = max(common_worst, abs(common))
             out = need(found, f"dc0_{name}_out_v", run) * 1e3
             internal = need(found, f"dc0_{name}_int_v", run) * 1e3
             offsets[name].append(out)
@@ -384,9 +420,13 @@ def judge_samples(record, found_by_seed, seeds, working):
     pooled = [value for name in offsets for value in offsets[name]]
     record.put("tt.section_out_sigma_mv", statistics.stdev(pooled))
     record.put("tt.int_largest_mv", max(worst))
-    if working is not None:
-        outside = sum(1 for value in worst if value > abs(working) * 1e3)
-        record.put("tt.samples_outside_range", outside)
+    record.put("tt.int_cm_largest_mv", common_worst)
+    if working is None:
+        record.fail("tt.samples", "no working range to compare the internal nodes with")
+        return
+    outside = sum(1 for value in worst if value > working * 1e3)
+    record.put("tt.range_int_mv", working * 1e3)
+    record.put("tt.samples_outside_range", outside)
 
 
 def judge_probes(record, found_by_group):
@@ -416,7 +456,21 @@ def main():
     arguments = parser.parse_args()
     folder = arguments.folder or Path(tempfile.mkdtemp(prefix="section_dc_"))
 
-    jobs = [(f"{corner}.sweep", sweep_deck(corner), folder) for corner in arguments.corners]
+    # The comparator's input capacitance loads vcm from the threshold
+    # sources, so each corner is swept once with the threshold on a fixed
+    # source at the vcm operating point (the section alone) and, at tt,
+    # once on the pin as the channel is built.
+    with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
+        levels = list(pool.map(simulate, [(f"{corner}.vcm", vcm_deck(corner), folder)
+                                          for corner in arguments.corners]))
+    jobs = []
+    for (name, found, error), corner in zip(levels, arguments.corners):
+        if error or "vcm_v" not in found:
+            print(f"FAILED {name}: {error or 'no vcm level'}", file=sys.stderr)
+            return 1
+        jobs.append((f"{corner}.sweep_fixed", sweep_deck(corner, found["vcm_v"]), folder))
+        if corner == "tt":
+            jobs.append((f"{corner}.sweep_pin", sweep_deck(corner), folder))
     if not arguments.no_probes:
         jobs.append(("tt.probe_none", probe_deck(None), folder))
         jobs += [(f"tt.probe_{group.replace(' ', '_')}", probe_deck(group), folder)
@@ -437,9 +491,9 @@ def main():
             continue
         corner, kind = name.split(".")
         try:
-            if kind == "sweep":
-                limit = judge_sweep(record, corner, found, folder)
-                if corner == "tt":
+            if kind.startswith("sweep"):
+                limit = judge_sweep(record, name, found, folder)
+                if name == "tt.sweep_fixed":
                     working = limit
             elif kind.startswith("probe_"):
                 group = kind[len("probe_"):].replace("_", " ")
