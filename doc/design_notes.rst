@@ -177,6 +177,34 @@ fast_hot    0      64.1 at 4.7 kHz  69.1 at 9.6 kHz
 fast_hot    31     63.0 at 8.6 kHz  67.9 at 17.7 kHz   63.0
 =========== ====== ================ ================== ================
 
+1.12 Threshold sources loading vcm
+----------------------------------
+
+The first sweep of S1 against input DC, with the channel at F = G = 16, moved
+the peak by +3.7% at +5 mV and by -3.3% at -5 mV, an odd shift that no
+symmetric section can give. The section alone, or the channel with the
+comparator's inputs on vcm, moved it by under 0.04%. S3's output reaches the
+threshold pins through the gate capacitance of the comparator's input pairs,
+and the floating threshold sources pass that current into vcm, which the bias
+drives from a 0.2 nA diode (about 150 MOhm). The common mode of every section
+then follows S3's output, and the internal node's DC offset of S1 turns it
+into a differential signal. A resistance from vcm to a fixed source at its
+operating point leaves these shifts at +5 mV and -5 mV:
+
+======================== ============ ============
+Source resistance of vcm +5 mV        -5 mV
+======================== ============ ============
+none (bias alone)        +3.72%       -3.29%
+10 MOhm                  +0.20%       -0.27%
+1 MOhm                   -0.01%       -0.06%
+100 kOhm                 -0.03%       -0.04%
+======================== ============ ============
+
+The fix is the vcm buffer of the plan, which must hold the source resistance
+of vcm at 1 MOhm or less across the pass band. Until it is in, the section
+bench reads the section's own working range with the threshold on a fixed
+source at the vcm operating point, and the channel rows carry the effect.
+
 2. Open design problems
 =======================
 
@@ -216,3 +244,121 @@ of the DAC, and the trim refused them. The well-driven gm adds the process
 spread of (n-1)/n to that of the capacitors, which the DAC range of 0.69 to
 1.31 Iref was not sized for. The nominal f0 at F = 16 must move up, or the
 range widen, when the drift of section 2.1 is fixed.
+
+3. Working range and offsets of the section
+===========================================
+
+OTA2 is ``ota_int``, OTA3 is three ``ota_fb`` with C1 tripled, and the
+internal node carries 3 pF to vss on each side. The figures below are from the
+schematic at F = G = 16 with the bias as built, where the ota_fb tails still
+come from ibf and vcm is not buffered. ``benches/blocks/section_dc.py``
+(default arguments, seeds 1 to 32) gives sections 3.1 and 3.2.
+
+3.1 Working range
+-----------------
+
+S1 is swept from -60 mV to +60 mV of input DC in 2.5 mV steps, with the
+channel around it and the threshold on a fixed source at the vcm operating
+point. A section keeps its response while its peak stays within 5% and its
+peak gain within 0.5 dB of their values at zero input DC. The gain limit is
+met first at every corner, and the peak has moved by 2.2% at that point
+(tt). The range is symmetric within 0.01 mV. The internal node levels are
+read at the end of the range, on the positive side.
+
+=========== ======== ========== ========== ============= ===========
+Corner      Peak     Peak gain  Input DC   Internal pair intp, intn
+            (Hz)     (dB)       (mV)       DC (mV)       - vcm (mV)
+=========== ======== ========== ========== ============= ===========
+tt          113.46   18.79      +-40.4     +-133.4       +81.6, -51.8
+slow_cold   84.07    19.21      +-37.8     +-132.9       +84.0, -48.9
+fast_hot    153.88   18.24      +-44.7     +-136.5       +80.1, -56.4
+=========== ======== ========== ========== ============= ===========
+
+With a gain window of 1 dB the range widens to 50.7 mV of input DC and
+166.5 mV on the internal pair at tt. The internal node carries 3.3 times the
+input DC (16.5 mV at 5 mV, tt). With the threshold on the vcm pin, as the
+channel is built now, the peak leaves its 5% window at +6.6 mV and -7.9 mV of
+input DC (internal pair +21.8 mV and -26.2 mV), for the cause given in
+section 1.12.
+
+3.2 Offsets over mismatch samples
+---------------------------------
+
+Each of 32 fixed-seed mismatch samples at tt is read at the operating point
+with the input DC at 0 mV, +5 mV and -5 mV. The output offsets are read at
+0 mV. The largest internal pair DC covers all three input levels and every
+section.
+
+=========================================== ==================== ==========
+Figure                                      Value                Limit
+=========================================== ==================== ==========
+Output offset sigma, S1                     6.87 mV
+Output offset sigma, S2                     6.78 mV
+Output offset sigma, S3                     5.67 mV
+Output offset sigma, three sections pooled  6.42 mV              6.5 mV
+Internal pair DC sigma, S1, S2, S3          8.0, 26.1, 25.9 mV
+Largest internal pair DC                    69.5 mV              133 mV
+Samples outside the working range           0 of 32              0
+Largest internal common mode from vcm       12.8 mV
+=========================================== ==================== ==========
+
+The sigma of one section over 32 samples is known to about 13%, so the
+individual sigmas of S1 and S2 above 6.5 mV are within that spread of the
+pooled figure. The terms of OTA2's input offset are found on the nominal part
+by moving the gates of one group's two sides apart by 1 mV and scaling the
+output shift by the kit's threshold mismatch for the group's area.
+
+================= ================ ==============
+Group             Output per mV    Sigma (mV)
+================= ================ ==============
+Input pair        -3.68            3.81
+Degeneration      0.00             0.00
+Tails             -1.10            1.44
+Mirror diodes     -5.56            2.09
+Mirror copies     +5.58            2.09
+Loads             +3.95            3.66
+Sum of squares                     6.22
+================= ================ ==============
+
+3.3 Comparator offset
+---------------------
+
+``benches/blocks/comparator_trip.py --seeds 30`` gives a rising trip offset of
+1.62 mV sigma over 30 mismatch samples at tt (mean +0.11 mV, largest
++3.90 mV), against 2 mV. The nominal rising trip lies between 199.3 mV and
+201.5 mV at every corner and input common mode of plus or minus 50 mV.
+
+3.4 Threshold budget
+--------------------
+
+The terms are referred to the output of S3, where 1% of the threshold is
+2 mV. The gain term is the quantization of the gain trim (1.6% steps, uniform
+error).
+
+=================================== ============ ============ ===========
+Term                                Sigma (mV)   Sigma (%)    Budget (%)
+=================================== ============ ============ ===========
+Output offset of S3 (pooled)        6.42         3.21         3.25
+Comparator offset                   1.62         0.81         1.0
+Trimmed gain, step quantization                  0.46         0.5
+Sum of squares                                   3.34         4.0
+=================================== ============ ============ ===========
+
+3.5 Common-mode loops
+---------------------
+
+``make sim CONFIG=signoff/rathmo.toml BENCH=cmfb`` opens each loop of the
+schematic section at F = 0, 16 and 31 with G = 16. The internal loop now
+drives the eight load units of ota_int.
+
+=========== ======================== ========================
+Corner      Output loop (deg, kHz)   Internal loop (deg, kHz)
+=========== ======================== ========================
+tt          52.3, 5.8 to 10.3        75.5, 1.5 to 2.6
+slow_cold   53.3, 4.7 to 8.3         76.2, 1.2 to 2.1
+fast_hot    51.5, 7.0 to 12.5        75.5, 1.9 to 3.2
+=========== ======================== ========================
+
+The extracted section was not run, because the layout script places no
+ota_int yet and ``signoff/bpf_section.toml`` does not list its schematic.
+
