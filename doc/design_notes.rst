@@ -225,14 +225,11 @@ cancels that of (n-1)/n, or a range extension that keeps the gate drive.
 2.2 Threshold spread
 --------------------
 
-Over 30 mismatch samples at tt the threshold error has a sigma of about 5.5%,
-so 3 sigma reaches -18.1% and +15.6%. The largest term is the DC offset at the
-output of S3, which OTA2 of S3 sets. A well-driven pair has a gm/ID of only
-about 4.4 /V, so a 1% current mismatch in its weak-inversion NMOS mirror or
-PMOS loads gives 2.3 mV of input offset, and those devices give about 3% each.
-The mirror and load devices must move towards strong inversion and larger
-area, which loads the common-mode loop of section 1.4, so both are reworked
-together.
+The first cut's threshold error had a sigma of about 5.5% over 30 samples at
+tt, mostly from the output offset of S3. With OTA2 as ``ota_int`` the error of
+the 29 samples that trimmed has a sigma of 3.09% (section 3.6), inside the
+row. The row still fails, because one sample of the 30 cannot be trimmed
+(section 2.4).
 
 2.3 f0 trim range at ss
 -----------------------
@@ -244,6 +241,21 @@ of the DAC, and the trim refused them. The well-driven gm adds the process
 spread of (n-1)/n to that of the capacitors, which the DAC range of 0.69 to
 1.31 Iref was not sized for. The nominal f0 at F = 16 must move up, or the
 range widen, when the drift of section 2.1 is fixed.
+
+2.4 Gain trim range against the spread of K
+-------------------------------------------
+
+On the 30 threshold samples at tt the gain of the 100 Hz trim tone at the
+start code (F = G = 16) runs from 516 to 740. The trimmed G has a mean of
+20.9 and a sigma of 4.9 codes,
+so three samples trim to G = 29 and sample 22 (516 at the start code, 534
+estimated midband gain) lies beyond the DAC. The nominal section peaks at
+18.79 dB (K = 8.70) at G = 16, 2.2% under 8.9, which moves the mean by three
+times that, and the spread of K over mismatch is larger than the DAC's
+plus or minus 7.7%. Sample 22 gives the same gain with vcm held through
+1 MOhm, so the coupling of section 1.12 is not its cause. The gain DAC must be
+centred on the section's K and widened to cover the spread of K, or that
+spread reduced, so that G stays 4 codes from either end over 3 sigma.
 
 3. Working range and offsets of the section
 ===========================================
@@ -344,6 +356,13 @@ Trimmed gain, step quantization                  0.46         0.5
 Sum of squares                                   3.34         4.0
 =================================== ============ ============ ===========
 
+The threshold run of section 3.6 separates the terms on its own samples. Its
+error falls 0.469% for each millivolt of S3 output offset (0.5% expected),
+the offset of S3 on those samples has a sigma of 5.87 mV (2.93%), and what
+remains once the offset term is removed has a sigma of 1.41% and a mean of
+-1.0%. That remainder holds the comparator, the gain quantization and the
+error of the trim estimate.
+
 3.5 Common-mode loops
 ---------------------
 
@@ -361,4 +380,37 @@ fast_hot    51.5, 7.0 to 12.5        75.5, 1.9 to 3.2
 
 The extracted section was not run, because the layout script places no
 ota_int yet and ``signoff/bpf_section.toml`` does not list its schematic.
+
+3.6 Channel at tt
+-----------------
+
+These figures are from the schematic channel at tt with the bias as built
+(no gm servo, ibw without current, vcm unbuffered), so they are the state
+before the servo.
+
+``signoff sim signoff/rathmo.toml thd --corner tt -j 2`` gives a THD of 0.29%
+on the nominal part (F = 17, G = 20) and 0.24% to 0.41% on the 10 mismatch
+samples of the thd_mismatch row, each trimmed on its own draw, against 1%
+(0.7% budget). The output of each sample is 201.5 mV to 203.0 mV.
+
+``signoff sim signoff/rathmo.toml threshold --corner tt --samples 30 -j 2``
+trims 29 of 30 samples. The threshold row is therefore not met.
+
+=================================== =====================
+Figure (29 samples)                 Value
+=================================== =====================
+Threshold error, mean               -1.47%
+Threshold error, sigma              3.09%
+Mean minus and plus 3 sigma         -10.7% and +7.8%
+Smallest and largest error          -9.49% and +4.02%
+Largest internal pair DC            71.1 mV
+Largest internal common mode        12.7 mV
+S3 output DC, sigma                 5.87 mV
+Trimmed F                           15 to 21
+Trimmed G                           12 to 29
+Smallest code margin                2 codes
+=================================== =====================
+
+Sample 22 stopped in the trim (midband gain estimate 533.9, beyond the gain
+DAC), and three samples trim to G = 29. Section 2.4 covers both.
 
