@@ -335,7 +335,7 @@ Sum of squares                     6.22
 3.3 Comparator offset
 ---------------------
 
-``benches/blocks/comparator_trip.py --seeds 30`` gives a rising trip offset of
+``benches/blocks/comparator_trip.py`` gives a rising trip offset of
 1.62 mV sigma over 30 mismatch samples at tt (mean +0.11 mV, largest
 +3.90 mV), against 2 mV. The nominal rising trip lies between 199.3 mV and
 201.5 mV at every corner and input common mode of plus or minus 50 mV.
@@ -350,7 +350,7 @@ error).
 =================================== ============ ============ ===========
 Term                                Sigma (mV)   Sigma (%)    Budget (%)
 =================================== ============ ============ ===========
-Output offset of S3 (pooled)        6.42         3.21         3.25
+Output offset, S1 to S3 pooled      6.42         3.21         3.25
 Comparator offset                   1.62         0.81         1.0
 Trimmed gain, step quantization                  0.46         0.5
 Sum of squares                                   3.34         4.0

@@ -43,7 +43,7 @@ HOLD_TIME          = 1e-3      # s
 IDLE_HIGH_VD       = 0.3       # V
 IDLE_WINDOW        = 15e-3     # s
 
-OFFSET_SEEDS       = 20
+OFFSET_SEEDS       = 30
 MINIMUM_SEEDS      = 10
 PARALLEL_RUNS      = 2
 
