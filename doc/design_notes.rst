@@ -217,6 +217,34 @@ fast_hot    31     50.9 at 10.4 kHz  72.0 at 2.54 kHz   50.9
 The same run gives the extracted section's f0 at F = 16 as 115.1 Hz at tt,
 96.0 Hz at slow_cold and 141.2 Hz at fast_hot.
 
+1.12 Threshold sources loading vcm
+----------------------------------
+
+The first sweep of S1 against input DC, with the channel at F = G = 16, moved
+the peak by +3.7% at +5 mV and by -3.3% at -5 mV, an odd shift that no
+symmetric section can give. The section alone, or the channel with the
+comparator's inputs on vcm, moved it by under 0.04%. S3's output reaches the
+threshold pins through the gate capacitance of the comparator's input pairs,
+and the floating threshold sources pass that current into vcm, which the bias
+drives from a 0.2 nA diode (about 150 MOhm). The common mode of every section
+then follows S3's output, and the internal node's DC offset of S1 turns it
+into a differential signal. A resistance from vcm to a fixed source at its
+operating point leaves these shifts at +5 mV and -5 mV:
+
+======================== ============ ============
+Source resistance of vcm +5 mV        -5 mV
+======================== ============ ============
+none (bias alone)        +3.72%       -3.29%
+10 MOhm                  +0.20%       -0.27%
+1 MOhm                   -0.01%       -0.06%
+100 kOhm                 -0.03%       -0.04%
+======================== ============ ============
+
+The fix is the vcm buffer of the plan, which must hold the source resistance
+of vcm at 1 MOhm or less across the pass band. Until it is in, the section
+bench reads the section's own working range with the threshold on a fixed
+source at the vcm operating point, and the channel rows carry the effect.
+
 2. Open design problems
 =======================
 
@@ -237,14 +265,11 @@ cancels that of (n-1)/n, or a range extension that keeps the gate drive.
 2.2 Threshold spread
 --------------------
 
-Over 30 mismatch samples at tt the threshold error has a sigma of about 5.5%,
-so 3 sigma reaches -18.1% and +15.6%. The largest term is the DC offset at the
-output of S3, which OTA2 of S3 sets. A well-driven pair has a gm/ID of only
-about 4.4 /V, so a 1% current mismatch in its weak-inversion NMOS mirror or
-PMOS loads gives 2.3 mV of input offset, and those devices give about 3% each.
-The mirror and load devices must move towards strong inversion and larger
-area, which loads the common-mode loop of section 1.4, so both are reworked
-together.
+The first cut's threshold error had a sigma of about 5.5% over 30 samples at
+tt, mostly from the output offset of S3. With OTA2 as ``ota_int`` the error of
+the 29 samples that trimmed has a sigma of 3.09% (section 3.6), inside the
+row. The row still fails, because one sample of the 30 cannot be trimmed
+(section 2.4).
 
 2.3 f0 trim range at ss
 -----------------------
@@ -256,3 +281,176 @@ of the DAC, and the trim refused them. The well-driven gm adds the process
 spread of (n-1)/n to that of the capacitors, which the DAC range of 0.69 to
 1.31 Iref was not sized for. The nominal f0 at F = 16 must move up, or the
 range widen, when the drift of section 2.1 is fixed.
+
+2.4 Gain trim range against the spread of K
+-------------------------------------------
+
+On the 30 threshold samples at tt the gain of the 100 Hz trim tone at the
+start code (F = G = 16) runs from 516 to 740. The trimmed G has a mean of
+20.9 and a sigma of 4.9 codes,
+so three samples trim to G = 29 and sample 22 (516 at the start code, 534
+estimated midband gain) lies beyond the DAC. The nominal section peaks at
+18.79 dB (K = 8.70) at G = 16, 2.2% under 8.9, which moves the mean by three
+times that, and the spread of K over mismatch is larger than the DAC's
+plus or minus 7.7%. Sample 22 gives the same gain with vcm held through
+1 MOhm, so the coupling of section 1.12 is not its cause. The gain DAC must be
+centred on the section's K and widened to cover the spread of K, or that
+spread reduced, so that G stays 4 codes from either end over 3 sigma.
+
+3. Working range and offsets of the section
+===========================================
+
+OTA2 is ``ota_int``, OTA3 is three ``ota_fb`` with C1 tripled, and the
+internal node carries 3 pF to vss on each side. The figures below are from the
+schematic at F = G = 16 with the bias as built, where the ota_fb tails still
+come from ibf and vcm is not buffered. ``benches/blocks/section_dc.py``
+(default arguments, seeds 1 to 32) gives sections 3.1 and 3.2.
+
+3.1 Working range
+-----------------
+
+S1 is swept from -60 mV to +60 mV of input DC in 2.5 mV steps, with the
+channel around it and the threshold on a fixed source at the vcm operating
+point. A section keeps its response while its peak stays within 5% and its
+peak gain within 0.5 dB of their values at zero input DC. The gain limit is
+met first at every corner, and the peak has moved by 2.2% at that point
+(tt). The range is symmetric within 0.01 mV. The internal node levels are
+read at the end of the range, on the positive side.
+
+=========== ======== ========== ========== ============= ===========
+Corner      Peak     Peak gain  Input DC   Internal pair intp, intn
+            (Hz)     (dB)       (mV)       DC (mV)       - vcm (mV)
+=========== ======== ========== ========== ============= ===========
+tt          113.46   18.79      +-40.4     +-133.4       +81.6, -51.8
+slow_cold   84.07    19.21      +-37.8     +-132.9       +84.0, -48.9
+fast_hot    153.88   18.24      +-44.7     +-136.5       +80.1, -56.4
+=========== ======== ========== ========== ============= ===========
+
+With a gain window of 1 dB the range widens to 50.7 mV of input DC and
+166.5 mV on the internal pair at tt. The internal node carries 3.3 times the
+input DC (16.5 mV at 5 mV, tt). With the threshold on the vcm pin, as the
+channel is built now, the peak leaves its 5% window at +6.6 mV and -7.9 mV of
+input DC (internal pair +21.8 mV and -26.2 mV), for the cause given in
+section 1.12.
+
+3.2 Offsets over mismatch samples
+---------------------------------
+
+Each of 32 fixed-seed mismatch samples at tt is read at the operating point
+with the input DC at 0 mV, +5 mV and -5 mV. The output offsets are read at
+0 mV. The largest internal pair DC covers all three input levels and every
+section.
+
+=========================================== ==================== ==========
+Figure                                      Value                Limit
+=========================================== ==================== ==========
+Output offset sigma, S1                     6.87 mV
+Output offset sigma, S2                     6.78 mV
+Output offset sigma, S3                     5.67 mV
+Output offset sigma, three sections pooled  6.42 mV              6.5 mV
+Internal pair DC sigma, S1, S2, S3          8.0, 26.1, 25.9 mV
+Largest internal pair DC                    69.5 mV              133 mV
+Samples outside the working range           0 of 32              0
+Largest internal common mode from vcm       12.8 mV
+=========================================== ==================== ==========
+
+The sigma of one section over 32 samples is known to about 13%, so the
+individual sigmas of S1 and S2 above 6.5 mV are within that spread of the
+pooled figure. The terms of OTA2's input offset are found on the nominal part
+by moving the gates of one group's two sides apart by 1 mV and scaling the
+output shift by the kit's threshold mismatch for the group's area.
+
+================= ================ ==============
+Group             Output per mV    Sigma (mV)
+================= ================ ==============
+Input pair        -3.68            3.81
+Degeneration      0.00             0.00
+Tails             -1.10            1.44
+Mirror diodes     -5.56            2.09
+Mirror copies     +5.58            2.09
+Loads             +3.95            3.66
+Sum of squares                     6.22
+================= ================ ==============
+
+3.3 Comparator offset
+---------------------
+
+``benches/blocks/comparator_trip.py`` gives a rising trip offset of
+1.62 mV sigma over 30 mismatch samples at tt (mean +0.11 mV, largest
++3.90 mV), against 2 mV. The nominal rising trip lies between 199.3 mV and
+201.5 mV at every corner and input common mode of plus or minus 50 mV.
+
+3.4 Threshold budget
+--------------------
+
+The terms are referred to the output of S3, where 1% of the threshold is
+2 mV. The gain term is the quantization of the gain trim (1.6% steps, uniform
+error).
+
+=================================== ============ ============ ===========
+Term                                Sigma (mV)   Sigma (%)    Budget (%)
+=================================== ============ ============ ===========
+Output offset, S1 to S3 pooled      6.42         3.21         3.25
+Comparator offset                   1.62         0.81         1.0
+Trimmed gain, step quantization                  0.46         0.5
+Sum of squares                                   3.34         4.0
+=================================== ============ ============ ===========
+
+The threshold run of section 3.6 separates the terms on its own samples. Its
+error falls 0.469% for each millivolt of S3 output offset (0.5% expected),
+the offset of S3 on those samples has a sigma of 5.87 mV (2.93%), and what
+remains once the offset term is removed has a sigma of 1.41% and a mean of
+-1.0%. That remainder holds the comparator, the gain quantization and the
+error of the trim estimate.
+
+3.5 Common-mode loops
+---------------------
+
+``make sim CONFIG=signoff/rathmo.toml BENCH=cmfb`` opens each loop of the
+schematic section at F = 0, 16 and 31 with G = 16. The internal loop now
+drives the eight load units of ota_int.
+
+=========== ======================== ========================
+Corner      Output loop (deg, kHz)   Internal loop (deg, kHz)
+=========== ======================== ========================
+tt          52.3, 5.8 to 10.3        75.5, 1.5 to 2.6
+slow_cold   53.3, 4.7 to 8.3         76.2, 1.2 to 2.1
+fast_hot    51.5, 7.0 to 12.5        75.5, 1.9 to 3.2
+=========== ======================== ========================
+
+The extracted section was not run, because the layout script places no
+ota_int yet and ``signoff/bpf_section.toml`` does not list its schematic.
+
+3.6 Channel at tt
+-----------------
+
+These figures are from the schematic channel at tt with the bias as built
+(no gm servo, ibw without current, vcm unbuffered), so they are the state
+before the servo.
+
+``signoff sim signoff/rathmo.toml thd --corner tt -j 2`` gives a THD of 0.29%
+on the nominal part (F = 17, G = 20) and 0.24% to 0.41% on the 10 mismatch
+samples of the thd_mismatch row, each trimmed on its own draw, against 1%
+(0.7% budget). The output of each sample is 201.5 mV to 203.0 mV.
+
+``signoff sim signoff/rathmo.toml threshold --corner tt --samples 30 -j 2``
+trims 29 of 30 samples. The threshold row is therefore not met.
+
+=================================== =====================
+Figure (29 samples)                 Value
+=================================== =====================
+Threshold error, mean               -1.47%
+Threshold error, sigma              3.09%
+Mean minus and plus 3 sigma         -10.7% and +7.8%
+Smallest and largest error          -9.49% and +4.02%
+Largest internal pair DC            71.1 mV
+Largest internal common mode        12.7 mV
+S3 output DC, sigma                 5.87 mV
+Trimmed F                           15 to 21
+Trimmed G                           12 to 29
+Smallest code margin                2 codes
+=================================== =====================
+
+Sample 22 stopped in the trim (midband gain estimate 533.9, beyond the gain
+DAC), and three samples trim to G = 29. Section 2.4 covers both.
+
