@@ -3,7 +3,7 @@
 * ------------------------------------------------------------------------------
 
 .subckt bias iref f0 f1 f2 f3 f4 g0 g1 g2 g3 g4 ibf1 ibf2 ibf3 ibg1 ibg2 ibg3
-+ ibc vcm vdd vss
++ ibw1 ibw2 ibw3 ibc vcm vdd vss
 
 * ------------------------------------------------------------------------------
 * Iref mirror
@@ -28,30 +28,62 @@ XMCU       pu        vcas   zu        vss  sky130_fd_pr__nfet_01v8 W=4     L=2  
 * f0 trim and If outputs
 * ------------------------------------------------------------------------------
 
-XMPF_0     mpf_1     pf     vdd       vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58 $ If, gm/ID 9, 160 um2 a stack for 0.55% copy sigma
-XMPF_1     mpf_2     pf     mpf_1     vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMPF_2     mpf_3     pf     mpf_2     vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMPF_3     pf        pf     mpf_3     vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+* Each If copy is two stacks and the master is two stacks, so a single stack
+* gives the gm servo If/2.
+XMPFA_0    mpfa_1    pf     vdd       vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58 $ If master, gm/ID 9, 160 um2 a stack for 0.55% copy sigma
+XMPFA_1    mpfa_2    pf     mpfa_1    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPFA_2    mpfa_3    pf     mpfa_2    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPFA_3    pf        pf     mpfa_3    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
 
-XMPF1_0    mpf1_1    pf     vdd       vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMPF1_1    mpf1_2    pf     mpf1_1    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMPF1_2    mpf1_3    pf     mpf1_2    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMPF1_3    ibf1      pf     mpf1_3    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPFB_0    mpfb_1    pf     vdd       vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPFB_1    mpfb_2    pf     mpfb_1    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPFB_2    mpfb_3    pf     mpfb_2    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPFB_3    pf        pf     mpfb_3    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
 
-XMPF2_0    mpf2_1    pf     vdd       vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMPF2_1    mpf2_2    pf     mpf2_1    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMPF2_2    mpf2_3    pf     mpf2_2    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMPF2_3    ibf2      pf     mpf2_3    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPF1A_0   mpf1a_1   pf     vdd       vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPF1A_1   mpf1a_2   pf     mpf1a_1   vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPF1A_2   mpf1a_3   pf     mpf1a_2   vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPF1A_3   ibf1      pf     mpf1a_3   vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
 
-XMPF3_0    mpf3_1    pf     vdd       vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMPF3_1    mpf3_2    pf     mpf3_1    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMPF3_2    mpf3_3    pf     mpf3_2    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMPF3_3    ibf3      pf     mpf3_3    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPF1B_0   mpf1b_1   pf     vdd       vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPF1B_1   mpf1b_2   pf     mpf1b_1   vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPF1B_2   mpf1b_3   pf     mpf1b_2   vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPF1B_3   ibf1      pf     mpf1b_3   vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
 
-XMPN_0     mpn_1     pf     vdd       vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58 $ If into the gain reference
-XMPN_1     mpn_2     pf     mpn_1     vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMPN_2     mpn_3     pf     mpn_2     vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMPN_3     nf        pf     mpn_3     vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPF2A_0   mpf2a_1   pf     vdd       vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPF2A_1   mpf2a_2   pf     mpf2a_1   vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPF2A_2   mpf2a_3   pf     mpf2a_2   vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPF2A_3   ibf2      pf     mpf2a_3   vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+
+XMPF2B_0   mpf2b_1   pf     vdd       vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPF2B_1   mpf2b_2   pf     mpf2b_1   vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPF2B_2   mpf2b_3   pf     mpf2b_2   vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPF2B_3   ibf2      pf     mpf2b_3   vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+
+XMPF3A_0   mpf3a_1   pf     vdd       vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPF3A_1   mpf3a_2   pf     mpf3a_1   vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPF3A_2   mpf3a_3   pf     mpf3a_2   vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPF3A_3   ibf3      pf     mpf3a_3   vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+
+XMPF3B_0   mpf3b_1   pf     vdd       vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPF3B_1   mpf3b_2   pf     mpf3b_1   vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPF3B_2   mpf3b_3   pf     mpf3b_2   vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPF3B_3   ibf3      pf     mpf3b_3   vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+
+XMPNA_0    mpna_1    pf     vdd       vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58 $ If into the gain reference
+XMPNA_1    mpna_2    pf     mpna_1    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPNA_2    mpna_3    pf     mpna_2    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPNA_3    nf        pf     mpna_3    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+
+XMPNB_0    mpnb_1    pf     vdd       vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPNB_1    mpnb_2    pf     mpnb_1    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPNB_2    mpnb_3    pf     mpnb_2    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPNB_3    nf        pf     mpnb_3    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+
+XMPS_0     mps_1     pf     vdd       vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58 $ If/2 into the gm servo
+XMPS_1     mps_2     pf     mps_1     vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPS_2     mps_3     pf     mps_2     vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPS_3     is        pf     mps_3     vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
 
 XDACF      uf        df     f0 f1 f2 f3 f4 vdd vss trim_dac
 XMCDF      pf        vcas   df        vss  sky130_fd_pr__nfet_01v8 W=24.8  L=2   ad=7.192  as=7.192  pd=50.18  ps=50.18 $ holds the DAC drains near zr
@@ -89,6 +121,32 @@ XMPG3_3    ibg3      pg     mpg3_3    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20 
 
 XDACG      ug        dg     g0 g1 g2 g3 g4 vdd vss trim_dac
 XMCDG      pg        vcas   dg        vss  sky130_fd_pr__nfet_01v8 W=9.2   L=2   ad=2.668  as=2.668  pd=18.98  ps=18.98
+
+* ------------------------------------------------------------------------------
+* gm servo and ibw outputs
+* ------------------------------------------------------------------------------
+
+Xservo     is        pw     vcm       vdd  vss  gm_servo
+
+XMPW_0     mpw_1     pw     vdd       vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58 $ ibw master, one unit of the servo chain
+XMPW_1     mpw_2     pw     mpw_1     vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPW_2     mpw_3     pw     mpw_2     vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPW_3     pw        pw     mpw_3     vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+
+XMPW1_0    mpw1_1    pw     vdd       vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPW1_1    mpw1_2    pw     mpw1_1    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPW1_2    mpw1_3    pw     mpw1_2    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPW1_3    ibw1      pw     mpw1_3    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+
+XMPW2_0    mpw2_1    pw     vdd       vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPW2_1    mpw2_2    pw     mpw2_1    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPW2_2    mpw2_3    pw     mpw2_2    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPW2_3    ibw2      pw     mpw2_3    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+
+XMPW3_0    mpw3_1    pw     vdd       vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPW3_1    mpw3_2    pw     mpw3_1    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPW3_2    mpw3_3    pw     mpw3_2    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPW3_3    ibw3      pw     mpw3_3    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
 
 * ------------------------------------------------------------------------------
 * Comparator bias
@@ -132,7 +190,7 @@ XMPUF_3    uf        pu     mpuf_3    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20 
 XMPUM_0    mpum_1    pu     vdd       vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58 $ vcm current
 XMPUM_1    mpum_2    pu     mpum_1    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMPUM_2    mpum_3    pu     mpum_2    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMPUM_3    vcm       pu     mpum_3    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPUM_3    vcmi      pu     mpum_3    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
 
 XMPUC_0    mpuc_1    pu     vdd       vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58 $ vcas current
 XMPUC_1    mpuc_2    pu     mpuc_1    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
@@ -185,9 +243,15 @@ XMPVG_1    mpvg_2    pv     mpvg_1    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20 
 XMPVG_2    mpvg_3    pv     mpvg_2    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMPVG_3    ug        pv     mpvg_3    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
 
-* The nwell of XMVCM is tied to vdd on purpose. Its body effect lifts vcm
-* with supply and offsets the fall of the threshold at ff and 70 C.
-XMVCM      vss       vss    vcm       vdd  sky130_fd_pr__pfet_01v8 W=10    L=1   ad=2.9    as=2.9    pd=20.58  ps=20.58 $ 0.2 nA, gm/ID 30
+* internal vcm reference, n-well on vdd
+XMVCM      vss       vss    vcmi      vdd  sky130_fd_pr__pfet_01v8 W=10    L=1   ad=2.9    as=2.9    pd=20.58  ps=20.58 $ 0.2 nA, gm/ID 30
+
+* vcm buffer and its 0.05 Iref bias
+XMPUB_0    mpub_1    pu     vdd       vdd  sky130_fd_pr__pfet_01v8 W=2     L=8   ad=0.58   as=0.58   pd=4.58   ps=4.58 $ 0.05 Iref, L = 8 copy of the pu diodes
+XMPUB_1    mpub_2    pu     mpub_1    vdd  sky130_fd_pr__pfet_01v8 W=2     L=8   ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPUB_2    mpub_3    pu     mpub_2    vdd  sky130_fd_pr__pfet_01v8 W=2     L=8   ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPUB_3    ibv       pu     mpub_3    vdd  sky130_fd_pr__pfet_01v8 W=2     L=8   ad=0.58   as=0.58   pd=4.58   ps=4.58
+Xvcmbuf    vcmi      vcm    ibv       vdd  vss  vcm_buffer
 
 XMVC_0     mvc_1     vcas   vss       vss  sky130_fd_pr__nfet_01v8 W=1     L=20  ad=0.29   as=0.29   pd=2.58   ps=2.58 $ 0.2 nA, sets zr near 0.12 V
 XMVC_1     mvc_2     vcas   mvc_1     vss  sky130_fd_pr__nfet_01v8 W=1     L=20  ad=0.29   as=0.29   pd=2.58   ps=2.58
@@ -215,6 +279,10 @@ Cw_pr      pr       vss  4f
 Cw_nf      nf       vss  4f
 Cw_pu      pu       vss  6f
 Cw_pv      pv       vss  6f
+Cw_pw      pw       vss  6f
+Cw_is      is       vss  4f
+Cw_vcmi    vcmi     vss  4f
+Cw_ibv     ibv      vss  3f
 Cw_vcas    vcas     vss  10f
 Cw_uf      uf       vss  4f
 Cw_ug      ug       vss  4f

@@ -7,12 +7,24 @@
 * gm2 = gm3 = gm4 and Q sets C1/C2 = 1/Q^2. The internal node then carries the
 * same DC gain and swing as with a small gm2 and equal capacitors.
 
-.subckt bpf_core inp inn outp outn intp intn vctlo vctli ibf ibg vdd vss
+.subckt bpf_core inp inn outp outn intp intn vctlo vctli ibf ibg ibw vdd vss
 
 * local bias
 XMF  ibf ibf vss vss sky130_fd_pr__nfet_01v8 W=2    L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ If diode, IC 0.2, master of cmfb tails
 XMG  ibg ibg vss vss sky130_fd_pr__nfet_01v8 W=1.8  L=20 ad=0.52 as=0.52 pd=4.18 ps=4.18 $ Ig diode, sets K = gm1/gm4 near 8.9
-XMP  pb  ibf vss vss sky130_fd_pr__nfet_01v8 W=0.68 L=20 ad=0.20 as=0.20 pd=1.94 ps=1.94 $ unit, 0.34 If into the pb diode
+* ota_fb tail chain: ibw into a diode unit, four copy units into the pb
+* master. Each unit is two devices in series with one gate, so the upper one
+* cascodes the lower and the copies hold their ratio while pb moves.
+XMW_0  wm   ibw  vss  vss sky130_fd_pr__nfet_01v8 W=4    L=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ ibw diode unit
+XMW_1  ibw  ibw  wm   vss sky130_fd_pr__nfet_01v8 W=4    L=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMC1_0 c1   ibw  vss  vss sky130_fd_pr__nfet_01v8 W=4    L=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy unit, four in all
+XMC1_1 pb   ibw  c1   vss sky130_fd_pr__nfet_01v8 W=4    L=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMC2_0 c2   ibw  vss  vss sky130_fd_pr__nfet_01v8 W=4    L=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMC2_1 pb   ibw  c2   vss sky130_fd_pr__nfet_01v8 W=4    L=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMC3_0 c3   ibw  vss  vss sky130_fd_pr__nfet_01v8 W=4    L=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMC3_1 pb   ibw  c3   vss sky130_fd_pr__nfet_01v8 W=4    L=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMC4_0 c4   ibw  vss  vss sky130_fd_pr__nfet_01v8 W=4    L=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMC4_1 pb   ibw  c4   vss sky130_fd_pr__nfet_01v8 W=4    L=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPB pb  pb  vdd vdd sky130_fd_pr__pfet_01v8 W=2    L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ master of the ota_fb tails, 1:1
 
 * transconductors

@@ -5,9 +5,9 @@
 * The core holds the biquad, and its two node pairs each get a common-mode
 * loop here, so the loop benches can open a loop at the cmfb inputs.
 
-.subckt bpf_section inp inn outp outn vcm ibf ibg vdd vss
+.subckt bpf_section inp inn outp outn vcm ibf ibg ibw vdd vss
 
-Xcore inp inn outp outn intp intn vctlo vctli ibf ibg vdd vss bpf_core
+Xcore inp inn outp outn intp intn vctlo vctli ibf ibg ibw vdd vss bpf_core
 
 * common-mode loops
 Xcmo outp outn vcm vctlo ibf vdd vss cmfb
