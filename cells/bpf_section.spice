@@ -13,8 +13,4 @@ Xcore inp inn outp outn intp intn vctlo vctli ibf ibg ibw vdd vss bpf_core
 Xcmo outp outn vcm vctlo ibf vdd vss cmfb
 Xcmi intp intn vcm vctli ibf vdd vss cmfb
 
-* wire loads
-Cw_vctlo vctlo vss 10f
-Cw_vctli vctli vss 10f
-
 .ends bpf_section

@@ -16,6 +16,22 @@ CORNERS = {
     "fast_hot":  dict(process="ff", vdd=2.0, temp=70, rescap="low"),
 }
 
+# Crossings of the specification's ranges that no sign-off corner holds
+CROSSINGS = {
+    "ss_cold_1v6": dict(process="ss", vdd=1.6, temp=0,  rescap="typical"),
+    "ff_hot_1v6":  dict(process="ff", vdd=1.6, temp=70, rescap="typical"),
+    "ss_low_rc":   dict(process="ss", vdd=1.6, temp=0,  rescap="low"),
+    "ff_high_rc":  dict(process="ff", vdd=2.0, temp=70, rescap="high"),
+}
+
+# The start-up file that sign-off gives ngspice for this kit
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*([-+0-9.eEinfa]+)\s*$")
 
 
@@ -54,10 +70,26 @@ def header(process="tt", temp=27, vdd=1.8, rescap="typical", mismatch=False, see
     return "\n".join(lines) + "\n"
 
 
+def corner_settings(name):
+    if name in CORNERS:
+        return CORNERS[name]
+    if name in CROSSINGS:
+        return CROSSINGS[name]
+    raise KeyError(f"no corner or crossing named {name}")
+
+
 def corner_header(name, **overrides):
-    settings = dict(CORNERS[name])
+    settings = dict(corner_settings(name))
     settings.update(overrides)
     return header(**settings)
+
+
+def standard_cell(name):
+    """One subcircuit of the kit's sky130_fd_sc_hd library."""
+    library = COMBINED.parents[1] / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    text = library.read_text()
+    start = text.index(f".subckt {name} ")
+    return text[start:text.index(".ends", start) + len(".ends")] + "\n"
 
 
 def cell_includes(names):
@@ -69,15 +101,23 @@ def cell_includes(names):
 # ------------------------------------------------------------------------------
 
 def run(deck_text, folder, name="run", timeout=1800):
-    """Run one ngspice deck in batch mode; returns the log text."""
+    """Run one ngspice deck in batch mode; returns the log text.
+
+    Outside sign-off the run gets the same start-up file as sign-off's runs,
+    because ngbehavior changes the mismatch draw of a seed.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
     log = folder / f"{name}.log"
+    environment = dict(os.environ)
+    if "SPICE_USERINIT_DIR" not in environment:
+        (folder / ".spiceinit").write_text(SPICEINIT)
+        environment["SPICE_USERINIT_DIR"] = str(folder)
     with open(log, "w") as out:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out,
-                                stderr=subprocess.STDOUT, timeout=timeout)
+                                stderr=subprocess.STDOUT, timeout=timeout, env=environment)
     text = log.read_text(errors="replace")
     if result.returncode != 0:
         raise SimulationError(f"ngspice failed on {deck}: see {log}")
