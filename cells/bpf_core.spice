@@ -26,7 +26,6 @@ XMC3_1 pb   ibw  c3   vss sky130_fd_pr__nfet_01v8 W=4    L=20 ad=1.16 as=1.16 pd
 XMC4_0 c4   ibw  vss  vss sky130_fd_pr__nfet_01v8 W=4    L=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMC4_1 pb   ibw  c4   vss sky130_fd_pr__nfet_01v8 W=4    L=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPB pb  pb  vdd vdd sky130_fd_pr__pfet_01v8 W=2    L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ master of the ota_fb tails, 1:1
-XMW  ibw ibw vss vss sky130_fd_pr__nfet_01v8 W=2    L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ibw diode, holds the port until the ota_fb tail chain moves to it
 
 * transconductors
 X1  inp  inn  outp outn vctlo ibg vdd vss ota_in
