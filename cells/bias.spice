@@ -17,12 +17,12 @@
 * reference and the ratios do not move with supply.
 XMNR       zr        iref   vss       vss  sky130_fd_pr__nfet_01v8 W=28    L=8   ad=8.12   as=8.12   pd=56.58  ps=56.58 $ Iref, gm/ID 26
 XMCR       iref      vcas   zr        vss  sky130_fd_pr__nfet_01v8 W=40    L=2   ad=11.6   as=11.6   pd=80.58  ps=80.58 $ cascode, 0.5 nA per square
-XMNF       zf        iref   vss       vss  sky130_fd_pr__nfet_01v8 W=19.32 L=8   ad=5.603  as=5.603  pd=39.22  ps=39.22 $ 0.69 Iref, base of If
-XMCF       pf        vcas   zf        vss  sky130_fd_pr__nfet_01v8 W=27.6  L=2   ad=8.004  as=8.004  pd=55.78  ps=55.78
+XMNF       zf        iref   vss       vss  sky130_fd_pr__nfet_01v8 W=22.6  L=8   ad=6.554  as=6.554  pd=45.78  ps=45.78 $ 0.808 Iref, base of If
+XMCF       pf        vcas   zf        vss  sky130_fd_pr__nfet_01v8 W=32.3  L=2   ad=9.367  as=9.367  pd=65.18  ps=65.18
 XMNC       zc        iref   vss       vss  sky130_fd_pr__nfet_01v8 W=14    L=8   ad=4.06   as=4.06   pd=28.58  ps=28.58 $ Iref/2 for ibc
 XMCC       pr        vcas   zc        vss  sky130_fd_pr__nfet_01v8 W=20    L=2   ad=5.8    as=5.8    pd=40.58  ps=40.58
-XMNU       zu        iref   vss       vss  sky130_fd_pr__nfet_01v8 W=7     L=20  ad=2.03   as=2.03   pd=14.58  ps=14.58 $ 0.1 Iref, narrowest W of the bin
-XMCU       pu        vcas   zu        vss  sky130_fd_pr__nfet_01v8 W=4     L=2   ad=1.16   as=1.16   pd=8.58   ps=8.58
+XMNU       zu        iref   vss       vss  sky130_fd_pr__nfet_01v8 W=8.2   L=20  ad=2.378  as=2.378  pd=16.98  ps=16.98 $ 0.117 Iref, so the f0 DAC unit scales with its base
+XMCU       pu        vcas   zu        vss  sky130_fd_pr__nfet_01v8 W=4.7   L=2   ad=1.363  as=1.363  pd=9.98   ps=9.98
 
 * ------------------------------------------------------------------------------
 * f0 trim and If outputs
@@ -86,7 +86,7 @@ XMPS_2     mps_3     pf     mps_2     vdd  sky130_fd_pr__pfet_01v8 W=2     L=20 
 XMPS_3     is        pf     mps_3     vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
 
 XDACF      uf        df     f0 f1 f2 f3 f4 vdd vss trim_dac
-XMCDF      pf        vcas   df        vss  sky130_fd_pr__nfet_01v8 W=24.8  L=2   ad=7.192  as=7.192  pd=50.18  ps=50.18 $ holds the DAC drains near zr
+XMCDF      pf        vcas   df        vss  sky130_fd_pr__nfet_01v8 W=29    L=2   ad=8.41   as=8.41   pd=58.58  ps=58.58 $ holds the DAC drains near zr
 
 * ------------------------------------------------------------------------------
 * Gain trim and Ig outputs
@@ -126,7 +126,7 @@ XMCDG      pg        vcas   dg        vss  sky130_fd_pr__nfet_01v8 W=9.2   L=2  
 * gm servo and ibw outputs
 * ------------------------------------------------------------------------------
 
-Xservo     is        pw     vcm       vdd  vss  gm_servo
+Xservo     is        pw     ibwr      vcm       vdd  vss  gm_servo
 
 XMPW_0     mpw_1     pw     vdd       vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58 $ ibw master, one unit of the servo chain
 XMPW_1     mpw_2     pw     mpw_1     vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
@@ -147,6 +147,11 @@ XMPW3_0    mpw3_1    pw     vdd       vdd  sky130_fd_pr__pfet_01v8 W=2     L=20 
 XMPW3_1    mpw3_2    pw     mpw3_1    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMPW3_2    mpw3_3    pw     mpw3_2    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMPW3_3    ibw3      pw     mpw3_3    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+
+XMPWR_0    mpwr_1    pw     vdd       vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58 $ fourth copy, into the replica chain
+XMPWR_1    mpwr_2    pw     mpwr_1    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPWR_2    mpwr_3    pw     mpwr_2    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPWR_3    ibwr      pw     mpwr_3    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
 
 * ------------------------------------------------------------------------------
 * Comparator bias
@@ -280,6 +285,7 @@ Cw_nf      nf       vss  4f
 Cw_pu      pu       vss  6f
 Cw_pv      pv       vss  6f
 Cw_pw      pw       vss  6f
+Cw_ibwr    ibwr     vss  4f
 Cw_is      is       vss  4f
 Cw_vcmi    vcmi     vss  4f
 Cw_ibv     ibv      vss  3f
