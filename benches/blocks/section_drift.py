@@ -48,7 +48,7 @@ def bits(code, prefix, vdd):
                    for i in range(5))
 
 
-def deck(cells, process, temp, vdd, f_code, g_code, mismatch, seed):
+def deck(cells, process, temp, vdd, f_code, g_code, mismatch, seed, nodeset=""):
     head = spice.header(process=process, temp=temp, vdd=vdd, rescap=RESCAP[process],
                         mismatch=mismatch, seed=seed)
     return f"""section drift at {process} {temp} C {vdd} V
@@ -77,7 +77,7 @@ Vthn vcm thn 0.1
 Xdut inp inn thp thn iref f0 f1 f2 f3 f4 g0 g1 g2 g3 g4 sense vcm vdd 0 rathmo
 Xload sense 0 0 vdd vdd senseb sky130_fd_sc_hd__inv_1
 .option gmin=1e-15
-
+{nodeset}
 .control
 set num_threads=1
 op
@@ -86,6 +86,7 @@ let cm_int = (v(xdut.xs1.intp)+v(xdut.xs1.intn))/2 - v(vcm)
 echo "vcm_v = $&v(vcm)"
 echo "cm_out_v = $&cm_out"
 echo "cm_int_v = $&cm_int"
+print all > nodes.txt
 ac dec 100 5 3k
 let gain = mag({SECTION}/v(inp,inn))
 wrdata section.txt gain
@@ -104,7 +105,25 @@ def simulate(folder, name, text):
         raise spice.SimulationError(f"{name}: common modes off vcm, operating point suspect")
     data = np.loadtxt(folder / "section.txt")
     band = measure.band(data[:, 0], data[:, 1])
-    return dict(k=band["gain_mid"], f0=band["f_peak_hz"], vcm=found["vcm_v"])
+    return dict(k=band["gain_mid"], f0=band["f_peak_hz"], vcm=found["vcm_v"],
+                nodes=folder / "nodes.txt")
+
+
+def nodeset(path):
+    """Node voltages of a settled run as a .nodeset card.
+
+    Newton's method from zero falls into a dead state of the servo at 0 C and
+    1.8 V or more, while a supply ramp in transient reaches the working point.
+    Every point of the sweep therefore starts from the 27 C, 1.8 V solution.
+    """
+    pairs = []
+    for line in Path(path).read_text().splitlines():
+        name, _, value = line.partition("=")
+        name = name.strip()
+        if not value or name.startswith("@") or "#" in name or name in ("cm_out", "cm_int"):
+            continue
+        pairs.append(f"+ v({name})={float(value):.6g}")
+    return ".nodeset\n" + "\n".join(pairs) + "\n"
 
 
 # ------------------------------------------------------------------------------
@@ -134,8 +153,9 @@ def main():
     folder = Path(args.folder) / f"{args.process}_seed{args.seed}"
     mismatch = args.seed > 0
 
-    def run(temp, vdd, f_code, g_code, tag):
-        text = deck(cells, args.process, temp, vdd, f_code, g_code, mismatch, max(args.seed, 1))
+    def run(temp, vdd, f_code, g_code, tag, seed_nodes=""):
+        text = deck(cells, args.process, temp, vdd, f_code, g_code, mismatch, max(args.seed, 1),
+                    seed_nodes)
         return simulate(folder, tag, text)
 
     if args.codes:
@@ -148,12 +168,18 @@ def main():
     print(f"f_code = {f_code}")
     print(f"g_code = {g_code}")
 
+    # reference point first, its solution seeds the others
+    results = {(TRIM_TEMP, TRIM_VDD): run(TRIM_TEMP, TRIM_VDD, f_code, g_code,
+                                          f"t{TRIM_TEMP}_v{TRIM_VDD}")}
+    seed_nodes = nodeset(results[(TRIM_TEMP, TRIM_VDD)]["nodes"])
+
     # two ngspice runs at a time
-    points = [(temp, vdd) for temp in TEMPS for vdd in VDDS]
+    points = [(temp, vdd) for temp in TEMPS for vdd in VDDS if (temp, vdd) not in results]
     with ThreadPoolExecutor(max_workers=2) as pool:
-        runs = {point: pool.submit(run, *point, f_code, g_code, f"t{point[0]}_v{point[1]}")
+        runs = {point: pool.submit(run, *point, f_code, g_code, f"t{point[0]}_v{point[1]}",
+                                   seed_nodes)
                 for point in points}
-        results = {point: job.result() for point, job in runs.items()}
+        results.update({point: job.result() for point, job in runs.items()})
 
     reference = results[(TRIM_TEMP, TRIM_VDD)]
     k_worst = f0_worst = 0.0
