@@ -12,14 +12,16 @@ rathmo start-up from a supply ramp
 Vdd  vdd 0 dc {vdd} pwl(0 0 1m {vdd})
 Biref vdd iref i={10n*(temper+273.15)/300.15*min(1, v(vdd)/{vdd})}
 
-* inputs biased from a copy of vcm through the leads, 5 mV apart
-Ecm  cmb 0 vcm 0 1
-Bsp  sp  0 v=v(cmb)+0.0025
-Bsn  sn  0 v=v(cmb)-0.0025
+* inputs returned to the vcm pin through the bias resistors, 5 mV apart
+Vdif sp  sn  0.005
+Rbp  sp  vcm 10meg
+Rbn  sn  vcm 10meg
 Rlp  sp  inp 1k
 Rln  sn  inn 1k
-Bthp thp 0 v=v(cmb)+0.1
-Bthn thn 0 v=v(cmb)-0.1
+Cpp  inp 0 2p
+Cpn  inn 0 2p
+Vthp thp vcm 0.1
+Vthn vcm thn 0.1
 
 * trim code, F from the control block, G = 16
 Bf0 f0 0 v={fbit0}*v(vdd)

@@ -3,7 +3,7 @@
 * ------------------------------------------------------------------------------
 
 .subckt bias iref f0 f1 f2 f3 f4 g0 g1 g2 g3 g4 ibf1 ibf2 ibf3 ibg1 ibg2 ibg3
-+ ibw1 ibw2 ibw3 ibc vcm vdd vss
++ ibw1 ibw2 ibw3 ibc ifs pw ibwr vcm vdd vss
 
 * ------------------------------------------------------------------------------
 * Iref mirror
@@ -17,12 +17,12 @@
 * reference and the ratios do not move with supply.
 XMNR       zr        iref   vss       vss  sky130_fd_pr__nfet_01v8 W=28    L=8   ad=8.12   as=8.12   pd=56.58  ps=56.58 $ Iref, gm/ID 26
 XMCR       iref      vcas   zr        vss  sky130_fd_pr__nfet_01v8 W=40    L=2   ad=11.6   as=11.6   pd=80.58  ps=80.58 $ cascode, 0.5 nA per square
-XMNF       zf        iref   vss       vss  sky130_fd_pr__nfet_01v8 W=22.6  L=8   ad=6.554  as=6.554  pd=45.78  ps=45.78 $ 0.808 Iref, base of If
-XMCF       pf        vcas   zf        vss  sky130_fd_pr__nfet_01v8 W=32.3  L=2   ad=9.367  as=9.367  pd=65.18  ps=65.18
+XMNF       zf        iref   vss       vss  sky130_fd_pr__nfet_01v8 W=23.6  L=8   ad=6.844  as=6.844  pd=47.78  ps=47.78 $ 0.843 Iref, base of If
+XMCF       pf        vcas   zf        vss  sky130_fd_pr__nfet_01v8 W=33.7  L=2   ad=9.773  as=9.773  pd=67.98  ps=67.98
 XMNC       zc        iref   vss       vss  sky130_fd_pr__nfet_01v8 W=14    L=8   ad=4.06   as=4.06   pd=28.58  ps=28.58 $ Iref/2 for ibc
 XMCC       pr        vcas   zc        vss  sky130_fd_pr__nfet_01v8 W=20    L=2   ad=5.8    as=5.8    pd=40.58  ps=40.58
-XMNU       zu        iref   vss       vss  sky130_fd_pr__nfet_01v8 W=8.2   L=20  ad=2.378  as=2.378  pd=16.98  ps=16.98 $ 0.117 Iref, so the f0 DAC unit scales with its base
-XMCU       pu        vcas   zu        vss  sky130_fd_pr__nfet_01v8 W=4.7   L=2   ad=1.363  as=1.363  pd=9.98   ps=9.98
+XMNU       zu        iref   vss       vss  sky130_fd_pr__nfet_01v8 W=8.55  L=20  ad=2.48   as=2.48   pd=17.68  ps=17.68 $ 0.122 Iref, so the f0 DAC unit scales with its base
+XMCU       pu        vcas   zu        vss  sky130_fd_pr__nfet_01v8 W=4.9   L=2   ad=1.421  as=1.421  pd=10.38  ps=10.38
 
 * ------------------------------------------------------------------------------
 * f0 trim and If outputs
@@ -83,10 +83,10 @@ XMPNB_3    nf        pf     mpnb_3    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20 
 XMPS_0     mps_1     pf     vdd       vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58 $ If/2 into the gm servo
 XMPS_1     mps_2     pf     mps_1     vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMPS_2     mps_3     pf     mps_2     vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMPS_3     is        pf     mps_3     vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPS_3     ifs        pf     mps_3     vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
 
 XDACF      uf        df     f0 f1 f2 f3 f4 vdd vss trim_dac
-XMCDF      pf        vcas   df        vss  sky130_fd_pr__nfet_01v8 W=29    L=2   ad=8.41   as=8.41   pd=58.58  ps=58.58 $ holds the DAC drains near zr
+XMCDF      pf        vcas   df        vss  sky130_fd_pr__nfet_01v8 W=30.3  L=2   ad=8.787  as=8.787  pd=61.18  ps=61.18 $ holds the DAC drains near zr
 
 * ------------------------------------------------------------------------------
 * Gain trim and Ig outputs
@@ -123,10 +123,9 @@ XDACG      ug        dg     g0 g1 g2 g3 g4 vdd vss trim_dac
 XMCDG      pg        vcas   dg        vss  sky130_fd_pr__nfet_01v8 W=9.2   L=2   ad=2.668  as=2.668  pd=18.98  ps=18.98
 
 * ------------------------------------------------------------------------------
-* gm servo and ibw outputs
+* ibw outputs, set by the gm servo
 * ------------------------------------------------------------------------------
 
-Xservo     is        pw     ibwr      vcm       vdd  vss  gm_servo
 
 XMPW_0     mpw_1     pw     vdd       vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58 $ ibw master, one unit of the servo chain
 XMPW_1     mpw_2     pw     mpw_1     vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
@@ -286,7 +285,7 @@ Cw_pu      pu       vss  6f
 Cw_pv      pv       vss  6f
 Cw_pw      pw       vss  6f
 Cw_ibwr    ibwr     vss  4f
-Cw_is      is       vss  4f
+Cw_ifs     ifs      vss  4f
 Cw_vcmi    vcmi     vss  4f
 Cw_ibv     ibv      vss  3f
 Cw_vcas    vcas     vss  10f

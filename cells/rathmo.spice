@@ -5,7 +5,8 @@
 .subckt rathmo inp inn thp thn iref f0 f1 f2 f3 f4 g0 g1 g2 g3 g4 sense vcm vdd vss
 
 * bias and trim
-Xbias iref f0 f1 f2 f3 f4 g0 g1 g2 g3 g4 ibf1 ibf2 ibf3 ibg1 ibg2 ibg3 ibw1 ibw2 ibw3 ibc vcm vdd vss bias
+Xbias iref f0 f1 f2 f3 f4 g0 g1 g2 g3 g4 ibf1 ibf2 ibf3 ibg1 ibg2 ibg3 ibw1 ibw2 ibw3 ibc ifs pw ibwr vcm vdd vss bias
+Xservo ifs pw ibwr vcm vdd vss gm_servo
 
 * filter
 Xs1 inp  inn  o1p o1n vcm ibf1 ibg1 ibw1 vdd vss bpf_section

@@ -177,6 +177,104 @@ fast_hot    0      64.1 at 4.7 kHz  69.1 at 9.6 kHz
 fast_hot    31     63.0 at 8.6 kHz  67.9 at 17.7 kHz   63.0
 =========== ====== ================ ================== ================
 
+1.12 gm servo
+-------------
+
+The servo compares a well-driven replica of the ota_fb pair with a
+gate-driven replica of OTA1 at nodes ``a`` and ``b``, where the replicas'
+differential currents meet. An error amplifier steers current into the ibw
+master of the bias, and a fourth ibw copy returns through a diode unit and
+three copy units, as in a section, to the replica tails. Both replica inputs
+come from one chain of 18 equal NMOS units above vcm with an 18-unit diode on
+top, which places the top 5.8 Ut (165 mV at 27 C) above vcm and taps 2 and 14
+at 1.39 Ut (36 mV) apart, so the ratio of the two inputs holds over
+temperature. These failures were met on the first cut and while it was
+reworked.
+
+- The chain's gate sat at vcm + 0.165 V plus an NMOS VGS with 1 V of body
+  bias, 1.38 V at 27 C and above 1.5 V at 0 C, so the divider current source
+  left saturation and the servo rested at zero current. The chain now sits in
+  an isolated p-well on vcm, which puts the gate at 1.32 V at 0 C and 1.8 V.
+  A PMOS chain below vcm was tried first and put its gate 30 mV above vss. The
+  same chain of low-threshold PMOS left its diode unsaturated at 70 C
+  (VSD 40 mV).
+- The common mode of ``a`` and ``b`` sat at 0.48 V, 35 mV above the sources
+  of the NMOS replica, which ran in triode and gave 10% to 16% more
+  differential current than in saturation, more at 70 C. The common-mode
+  reference now comes from a follower at the replica's current density, which
+  holds ``a`` and ``b`` about 0.11 V above the NMOS sources and 0.2 V below
+  the PMOS sources.
+- With the replica tail fed from the servo's own diode, while the sections
+  took their ibw through the PMOS master of the bias, a change of supply from
+  1.6 V to 2.0 V moved K by 2.1% and f0 by 3.2% at 27 C, because the ibw
+  copies see 0.39 V of drain and the master its own VSG. The replica chain now
+  takes its own ibw copy, and supply moves K by 0.22% and f0 by 1.2%.
+- With both replica tails and ``a`` and ``b`` near vss, the error amplifier
+  has no gate drive and the servo rests at a second state. A detector on
+  ``a`` drives the chain until ``a`` rises above about 0.35 V, and a 0.2 nA
+  leak keeps the chain alive. A larger leak (0.6 nA) exceeded the servo's own
+  demand and held the error amplifier at one end.
+- ngspice's operating point falls into a high-current state (vcm near
+  1.05 V, 5 uA to 8 uA of supply) at 0 C from 1.8 V up, after gmin and source
+  stepping fail, while a 1 ms supply ramp in transient settles at the working
+  point (vcm 0.911 V, 440 nA at 0 C and 2.0 V). The loop opened at the error
+  amplifier converges, so the closed loop defeats the stepping. The drift
+  bench starts every point from the solution at 27 C and 1.8 V.
+
+1.13 f0 DAC centre
+------------------
+
+With the servo the schematic trimmed tt to F = 21 and slow_cold to about 31.
+The f0 DAC base and unit are both scaled by 1.22 (base 0.843 Iref, the unit
+mirror at 0.122 Iref), so the DAC law keeps its shape. The schematic now trims
+to F = 11 at tt, F = 23 at ss with high capacitance and F = 1 at ff with low
+capacitance. The extraction of the drawn section lowers f0 by 7.7%, about 4
+codes, which puts the extracted part near F = 15, 27 and 5. The spread of 22
+codes between ss and ff leaves no centre at which the schematic and the
+extracted section both keep 4 codes at both ends, so the schematic's fast_hot
+code misses its margin (section 2.4).
+
+1.14 Section drift with the servo
+---------------------------------
+
+K and f0 of S1 with the whole bias, trimmed at 27 C and 1.8 V and the code
+then held, are listed below (``benches/blocks/section_drift.py``, schematic,
+no mismatch). The first cut is the servo as first committed, run at tt with
+F = 12 and G = 31, where G was already at its end. Its points at 0 C found no
+working operating point, and the one at 2.0 V sat in the high-vcm state.
+
+====== ====== ================ ================ ================ ================
+Temp   Supply First cut, tt    With servo, tt   With servo, ss   With servo, ff
+(C)    (V)    K / f0 (Hz)      K / f0 (Hz)      K / f0 (Hz)      K / f0 (Hz)
+====== ====== ================ ================ ================ ================
+0      1.6    no op            8.881 / 118.56   8.884 / 116.67   8.880 / 119.13
+0      1.8    no op            8.872 / 119.31   8.876 / 117.38   8.870 / 119.89
+0      2.0    8.431 / 116.60   8.861 / 120.02   8.867 / 118.06   8.859 / 120.62
+27     1.6    8.357 / 116.75   8.941 / 117.91   8.944 / 117.01   8.942 / 117.45
+27     1.8    8.313 / 118.02   8.933 / 118.62   8.937 / 117.69   8.932 / 118.18
+27     2.0    8.266 / 119.29   8.922 / 119.31   8.927 / 118.35   8.919 / 118.90
+70     1.6    8.061 / 121.11   8.941 / 117.67   8.959 / 117.83   8.920 / 116.26
+70     1.8    8.059 / 121.93   8.945 / 118.31   8.968 / 118.40   8.909 / 117.13
+70     2.0    8.047 / 122.80   8.922 / 119.23   8.960 / 119.09   8.837 / 118.73
+====== ====== ================ ================ ================ ================
+
+The largest moves from the 27 C, 1.8 V point are these.
+
+=========== ============ ============= ============ ============
+Corner      Codes (F, G) K (%)         f0 (%)       Limit K, f0
+=========== ============ ============= ============ ============
+First cut   12, 31       -3.20         +4.05        1.2, 3
+tt          11, 11       -0.80         +1.18        1.2, 3
+ss          23, 11       -0.78         +1.19        1.2, 3
+ff          1, 11        -1.06         +2.07        1.2, 3
+=========== ============ ============= ============ ============
+
+Over these points vcm moves from 0.912 V (0 C, 2.0 V) to 0.730 V (70 C,
+1.6 V), while K stays within 1.1%. Without the servo the vcm share alone was
++2.2% and -3.1% a section (section 2.1), so the replicas, which sit on vcm
+with the sections, take that share out as well. A run with vcm held fixed was
+not made.
+
 2. Open design problems
 =======================
 
@@ -216,3 +314,13 @@ of the DAC, and the trim refused them. The well-driven gm adds the process
 spread of (n-1)/n to that of the capacitors, which the DAC range of 0.69 to
 1.31 Iref was not sized for. The nominal f0 at F = 16 must move up, or the
 range widen, when the drift of section 2.1 is fixed.
+
+2.4 f0 trim range with the servo
+--------------------------------
+
+With the servo, f0 follows the NMOS replica's gm over C, and the schematic
+trims to F = 1 at ff with low capacitance and F = 23 at ss with high
+capacitance. The DAC covers 31 steps of 2%, and 22 of them go to the process
+and capacitor spread, so 4 codes at each end and the 4-code shift of the
+extraction do not fit together. A DAC step of about 2.4% or a wider DAC
+would, and the trim procedure's DAC law would have to follow it.
