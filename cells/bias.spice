@@ -3,7 +3,7 @@
 * ------------------------------------------------------------------------------
 
 .subckt bias iref f0 f1 f2 f3 f4 g0 g1 g2 g3 g4 ibf1 ibf2 ibf3 ibg1 ibg2 ibg3
-+ ibc vcm vdd vss
++ ibw1 ibw2 ibw3 ibc ifs pw ibwr vcm vdd vss
 
 * ------------------------------------------------------------------------------
 * Iref mirror
@@ -17,44 +17,76 @@
 * reference and the ratios do not move with supply.
 XMNR       zr        iref   vss       vss  sky130_fd_pr__nfet_01v8 W=28    L=8   ad=8.12   as=8.12   pd=56.58  ps=56.58 $ Iref, gm/ID 26
 XMCR       iref      vcas   zr        vss  sky130_fd_pr__nfet_01v8 W=40    L=2   ad=11.6   as=11.6   pd=80.58  ps=80.58 $ cascode, 0.5 nA per square
-XMNF       zf        iref   vss       vss  sky130_fd_pr__nfet_01v8 W=19.32 L=8   ad=5.603  as=5.603  pd=39.22  ps=39.22 $ 0.69 Iref, base of If
-XMCF       pf        vcas   zf        vss  sky130_fd_pr__nfet_01v8 W=27.6  L=2   ad=8.004  as=8.004  pd=55.78  ps=55.78
+XMNF       zf        iref   vss       vss  sky130_fd_pr__nfet_01v8 W=23.6  L=8   ad=6.844  as=6.844  pd=47.78  ps=47.78 $ 0.843 Iref, base of If
+XMCF       pf        vcas   zf        vss  sky130_fd_pr__nfet_01v8 W=33.7  L=2   ad=9.773  as=9.773  pd=67.98  ps=67.98
 XMNC       zc        iref   vss       vss  sky130_fd_pr__nfet_01v8 W=14    L=8   ad=4.06   as=4.06   pd=28.58  ps=28.58 $ Iref/2 for ibc
 XMCC       pr        vcas   zc        vss  sky130_fd_pr__nfet_01v8 W=20    L=2   ad=5.8    as=5.8    pd=40.58  ps=40.58
-XMNU       zu        iref   vss       vss  sky130_fd_pr__nfet_01v8 W=7     L=20  ad=2.03   as=2.03   pd=14.58  ps=14.58 $ 0.1 Iref, narrowest W of the bin
-XMCU       pu        vcas   zu        vss  sky130_fd_pr__nfet_01v8 W=4     L=2   ad=1.16   as=1.16   pd=8.58   ps=8.58
+XMNU       zu        iref   vss       vss  sky130_fd_pr__nfet_01v8 W=8.55  L=20  ad=2.48   as=2.48   pd=17.68  ps=17.68 $ 0.122 Iref, so the f0 DAC unit scales with its base
+XMCU       pu        vcas   zu        vss  sky130_fd_pr__nfet_01v8 W=4.9   L=2   ad=1.421  as=1.421  pd=10.38  ps=10.38
 
 * ------------------------------------------------------------------------------
 * f0 trim and If outputs
 * ------------------------------------------------------------------------------
 
-XMPF_0     mpf_1     pf     vdd       vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58 $ If, gm/ID 9, 160 um2 a stack for 0.55% copy sigma
-XMPF_1     mpf_2     pf     mpf_1     vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMPF_2     mpf_3     pf     mpf_2     vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMPF_3     pf        pf     mpf_3     vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+* Each If copy is two stacks and the master is two stacks, so a single stack
+* gives the gm servo If/2.
+XMPFA_0    mpfa_1    pf     vdd       vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58 $ If master, gm/ID 9, 160 um2 a stack for 0.55% copy sigma
+XMPFA_1    mpfa_2    pf     mpfa_1    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPFA_2    mpfa_3    pf     mpfa_2    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPFA_3    pf        pf     mpfa_3    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
 
-XMPF1_0    mpf1_1    pf     vdd       vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMPF1_1    mpf1_2    pf     mpf1_1    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMPF1_2    mpf1_3    pf     mpf1_2    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMPF1_3    ibf1      pf     mpf1_3    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPFB_0    mpfb_1    pf     vdd       vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPFB_1    mpfb_2    pf     mpfb_1    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPFB_2    mpfb_3    pf     mpfb_2    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPFB_3    pf        pf     mpfb_3    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
 
-XMPF2_0    mpf2_1    pf     vdd       vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMPF2_1    mpf2_2    pf     mpf2_1    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMPF2_2    mpf2_3    pf     mpf2_2    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMPF2_3    ibf2      pf     mpf2_3    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPF1A_0   mpf1a_1   pf     vdd       vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPF1A_1   mpf1a_2   pf     mpf1a_1   vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPF1A_2   mpf1a_3   pf     mpf1a_2   vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPF1A_3   ibf1      pf     mpf1a_3   vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
 
-XMPF3_0    mpf3_1    pf     vdd       vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMPF3_1    mpf3_2    pf     mpf3_1    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMPF3_2    mpf3_3    pf     mpf3_2    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMPF3_3    ibf3      pf     mpf3_3    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPF1B_0   mpf1b_1   pf     vdd       vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPF1B_1   mpf1b_2   pf     mpf1b_1   vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPF1B_2   mpf1b_3   pf     mpf1b_2   vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPF1B_3   ibf1      pf     mpf1b_3   vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
 
-XMPN_0     mpn_1     pf     vdd       vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58 $ If into the gain reference
-XMPN_1     mpn_2     pf     mpn_1     vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMPN_2     mpn_3     pf     mpn_2     vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMPN_3     nf        pf     mpn_3     vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPF2A_0   mpf2a_1   pf     vdd       vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPF2A_1   mpf2a_2   pf     mpf2a_1   vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPF2A_2   mpf2a_3   pf     mpf2a_2   vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPF2A_3   ibf2      pf     mpf2a_3   vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+
+XMPF2B_0   mpf2b_1   pf     vdd       vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPF2B_1   mpf2b_2   pf     mpf2b_1   vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPF2B_2   mpf2b_3   pf     mpf2b_2   vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPF2B_3   ibf2      pf     mpf2b_3   vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+
+XMPF3A_0   mpf3a_1   pf     vdd       vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPF3A_1   mpf3a_2   pf     mpf3a_1   vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPF3A_2   mpf3a_3   pf     mpf3a_2   vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPF3A_3   ibf3      pf     mpf3a_3   vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+
+XMPF3B_0   mpf3b_1   pf     vdd       vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPF3B_1   mpf3b_2   pf     mpf3b_1   vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPF3B_2   mpf3b_3   pf     mpf3b_2   vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPF3B_3   ibf3      pf     mpf3b_3   vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+
+XMPNA_0    mpna_1    pf     vdd       vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58 $ If into the gain reference
+XMPNA_1    mpna_2    pf     mpna_1    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPNA_2    mpna_3    pf     mpna_2    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPNA_3    nf        pf     mpna_3    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+
+XMPNB_0    mpnb_1    pf     vdd       vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPNB_1    mpnb_2    pf     mpnb_1    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPNB_2    mpnb_3    pf     mpnb_2    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPNB_3    nf        pf     mpnb_3    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+
+XMPS_0     mps_1     pf     vdd       vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58 $ If/2 into the gm servo
+XMPS_1     mps_2     pf     mps_1     vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPS_2     mps_3     pf     mps_2     vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPS_3     ifs        pf     mps_3     vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
 
 XDACF      uf        df     f0 f1 f2 f3 f4 vdd vss trim_dac
-XMCDF      pf        vcas   df        vss  sky130_fd_pr__nfet_01v8 W=24.8  L=2   ad=7.192  as=7.192  pd=50.18  ps=50.18 $ holds the DAC drains near zr
+XMCDF      pf        vcas   df        vss  sky130_fd_pr__nfet_01v8 W=30.3  L=2   ad=8.787  as=8.787  pd=61.18  ps=61.18 $ holds the DAC drains near zr
 
 * ------------------------------------------------------------------------------
 * Gain trim and Ig outputs
@@ -89,6 +121,36 @@ XMPG3_3    ibg3      pg     mpg3_3    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20 
 
 XDACG      ug        dg     g0 g1 g2 g3 g4 vdd vss trim_dac
 XMCDG      pg        vcas   dg        vss  sky130_fd_pr__nfet_01v8 W=9.2   L=2   ad=2.668  as=2.668  pd=18.98  ps=18.98
+
+* ------------------------------------------------------------------------------
+* ibw outputs, set by the gm servo
+* ------------------------------------------------------------------------------
+
+
+XMPW_0     mpw_1     pw     vdd       vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58 $ ibw master, one unit of the servo chain
+XMPW_1     mpw_2     pw     mpw_1     vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPW_2     mpw_3     pw     mpw_2     vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPW_3     pw        pw     mpw_3     vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+
+XMPW1_0    mpw1_1    pw     vdd       vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPW1_1    mpw1_2    pw     mpw1_1    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPW1_2    mpw1_3    pw     mpw1_2    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPW1_3    ibw1      pw     mpw1_3    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+
+XMPW2_0    mpw2_1    pw     vdd       vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPW2_1    mpw2_2    pw     mpw2_1    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPW2_2    mpw2_3    pw     mpw2_2    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPW2_3    ibw2      pw     mpw2_3    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+
+XMPW3_0    mpw3_1    pw     vdd       vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPW3_1    mpw3_2    pw     mpw3_1    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPW3_2    mpw3_3    pw     mpw3_2    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPW3_3    ibw3      pw     mpw3_3    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+
+XMPWR_0    mpwr_1    pw     vdd       vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58 $ fourth copy, into the replica chain
+XMPWR_1    mpwr_2    pw     mpwr_1    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPWR_2    mpwr_3    pw     mpwr_2    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPWR_3    ibwr      pw     mpwr_3    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
 
 * ------------------------------------------------------------------------------
 * Comparator bias
@@ -132,7 +194,7 @@ XMPUF_3    uf        pu     mpuf_3    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20 
 XMPUM_0    mpum_1    pu     vdd       vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58 $ vcm current
 XMPUM_1    mpum_2    pu     mpum_1    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMPUM_2    mpum_3    pu     mpum_2    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMPUM_3    vcm       pu     mpum_3    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPUM_3    vcmi      pu     mpum_3    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
 
 XMPUC_0    mpuc_1    pu     vdd       vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58 $ vcas current
 XMPUC_1    mpuc_2    pu     mpuc_1    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
@@ -185,9 +247,15 @@ XMPVG_1    mpvg_2    pv     mpvg_1    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20 
 XMPVG_2    mpvg_3    pv     mpvg_2    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMPVG_3    ug        pv     mpvg_3    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
 
-* The nwell of XMVCM is tied to vdd on purpose. Its body effect lifts vcm
-* with supply and offsets the fall of the threshold at ff and 70 C.
-XMVCM      vss       vss    vcm       vdd  sky130_fd_pr__pfet_01v8 W=10    L=1   ad=2.9    as=2.9    pd=20.58  ps=20.58 $ 0.2 nA, gm/ID 30
+* internal vcm reference, n-well on vdd
+XMVCM      vss       vss    vcmi      vdd  sky130_fd_pr__pfet_01v8 W=10    L=1   ad=2.9    as=2.9    pd=20.58  ps=20.58 $ 0.2 nA, gm/ID 30
+
+* vcm buffer and its 0.05 Iref bias
+XMPUB_0    mpub_1    pu     vdd       vdd  sky130_fd_pr__pfet_01v8 W=2     L=8   ad=0.58   as=0.58   pd=4.58   ps=4.58 $ 0.05 Iref, L = 8 copy of the pu diodes
+XMPUB_1    mpub_2    pu     mpub_1    vdd  sky130_fd_pr__pfet_01v8 W=2     L=8   ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPUB_2    mpub_3    pu     mpub_2    vdd  sky130_fd_pr__pfet_01v8 W=2     L=8   ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPUB_3    ibv       pu     mpub_3    vdd  sky130_fd_pr__pfet_01v8 W=2     L=8   ad=0.58   as=0.58   pd=4.58   ps=4.58
+Xvcmbuf    vcmi      vcm    ibv       vdd  vss  vcm_buffer
 
 XMVC_0     mvc_1     vcas   vss       vss  sky130_fd_pr__nfet_01v8 W=1     L=20  ad=0.29   as=0.29   pd=2.58   ps=2.58 $ 0.2 nA, sets zr near 0.12 V
 XMVC_1     mvc_2     vcas   mvc_1     vss  sky130_fd_pr__nfet_01v8 W=1     L=20  ad=0.29   as=0.29   pd=2.58   ps=2.58
@@ -215,6 +283,11 @@ Cw_pr      pr       vss  4f
 Cw_nf      nf       vss  4f
 Cw_pu      pu       vss  6f
 Cw_pv      pv       vss  6f
+Cw_pw      pw       vss  6f
+Cw_ibwr    ibwr     vss  4f
+Cw_ifs     ifs      vss  4f
+Cw_vcmi    vcmi     vss  4f
+Cw_ibv     ibv      vss  3f
 Cw_vcas    vcas     vss  10f
 Cw_uf      uf       vss  4f
 Cw_ug      ug       vss  4f
