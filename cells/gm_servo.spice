@@ -125,4 +125,28 @@ XCAB a b sky130_fd_pr__cap_mim_m3_1 W=70.7 L=70.7
 XCA a vss sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4
 XCB b vss sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4
 
+* wire loads
+Cw_a       a       vss 10f
+Cw_b       b       vss 10f
+Cw_sa      sa      vss 3f
+Cw_sb      sb      vss 3f
+Cw_spw     spw     vss 3f
+Cw_snw     snw     vss 3f
+Cw_vctn    vctn    vss 5f
+Cw_pc      pc      vss 2f
+Cw_cc      cc      vss 2f
+Cw_ce      ce      vss 2f
+Cw_vref    vref    vss 3f
+Cw_pt      pt      vss 5f
+Cw_pe      pe      vss 3f
+Cw_nd      nd      vss 5f
+Cw_iw      iw      vss 5f
+Cw_pbr     pbr     vss 5f
+Cw_g       g       vss 5f
+Cw_dv_18   dv_18   vss 5f
+Cw_dv_14   dv_14   vss 3f
+Cw_dv_2    dv_2    vss 3f
+Cw_su      su      vss 2f
+Cw_iin     iin     vss 5f
+
 .ends gm_servo
