@@ -17,7 +17,7 @@
 * reference and the ratios do not move with supply.
 XMNR       zr        iref   vss       vss  sky130_fd_pr__nfet_01v8 W=28    L=8   ad=8.12   as=8.12   pd=56.58  ps=56.58 $ Iref, gm/ID 26
 XMCR       iref      vcas   zr        vss  sky130_fd_pr__nfet_01v8 W=40    L=2   ad=11.6   as=11.6   pd=80.58  ps=80.58 $ cascode, 0.5 nA per square
-XMNF       zf        iref   vss       vss  sky130_fd_pr__nfet_01v8 W=23.6  L=8   ad=6.844  as=6.844  pd=47.78  ps=47.78 $ 0.843 Iref, base of If
+XMNF       zf        iref   vss       vss  sky130_fd_pr__nfet_01v8 W=23.44 L=8   ad=6.798  as=6.798  pd=47.46  ps=47.46 $ 0.837 Iref, base of If
 XMCF       pf        vcas   zf        vss  sky130_fd_pr__nfet_01v8 W=33.7  L=2   ad=9.773  as=9.773  pd=67.98  ps=67.98
 XMNC       zc        iref   vss       vss  sky130_fd_pr__nfet_01v8 W=14    L=8   ad=4.06   as=4.06   pd=28.58  ps=28.58 $ Iref/2 for ibc
 XMCC       pr        vcas   zc        vss  sky130_fd_pr__nfet_01v8 W=20    L=2   ad=5.8    as=5.8    pd=40.58  ps=40.58
@@ -94,7 +94,7 @@ XMCDF      pf        vcas   df        vss  sky130_fd_pr__nfet_01v8 W=30.3  L=2  
 
 XMNN       zn        nf     vss       vss  sky130_fd_pr__nfet_01v8 W=28    L=8   ad=8.12   as=8.12   pd=56.58  ps=56.58 $ If from XMPN
 XMCN       nf        vcas   zn        vss  sky130_fd_pr__nfet_01v8 W=40    L=2   ad=11.6   as=11.6   pd=80.58  ps=80.58
-XMNG       zg        nf     vss       vss  sky130_fd_pr__nfet_01v8 W=25.816 L=8   ad=7.487  as=7.487  pd=52.21  ps=52.21 $ 0.922 If, base of Ig
+XMNG       zg        nf     vss       vss  sky130_fd_pr__nfet_01v8 W=24.318 L=8   ad=7.052  as=7.052  pd=49.22  ps=49.22 $ 0.8685 If, base of Ig
 XMCG       pg        vcas   zg        vss  sky130_fd_pr__nfet_01v8 W=36.8  L=2   ad=10.67  as=10.67  pd=74.18  ps=74.18
 XMNV       zv        nf     vss       vss  sky130_fd_pr__nfet_01v8 W=7     L=20  ad=2.03   as=2.03   pd=14.58  ps=14.58 $ 0.1 If
 XMCV       pv        vcas   zv        vss  sky130_fd_pr__nfet_01v8 W=4     L=2   ad=1.16   as=1.16   pd=8.58   ps=8.58
@@ -186,10 +186,10 @@ XMPU1_1    mpu1_2    pu     mpu1_1    vdd  sky130_fd_pr__pfet_01v8 W=2     L=8  
 XMPU1_2    mpu1_3    pu     mpu1_2    vdd  sky130_fd_pr__pfet_01v8 W=2     L=8   ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMPU1_3    pu        pu     mpu1_3    vdd  sky130_fd_pr__pfet_01v8 W=2     L=8   ad=0.58   as=0.58   pd=4.58   ps=4.58
 
-XMPUF_0    mpuf_1    pu     vdd       vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58 $ f0 DAC unit
-XMPUF_1    mpuf_2    pu     mpuf_1    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMPUF_2    mpuf_3    pu     mpuf_2    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMPUF_3    uf        pu     mpuf_3    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPUF_0    mpuf_1    pu     vdd       vdd  sky130_fd_pr__pfet_01v8 W=2     L=16.5  ad=0.58   as=0.58   pd=4.58   ps=4.58 $ f0 DAC unit
+XMPUF_1    mpuf_2    pu     mpuf_1    vdd  sky130_fd_pr__pfet_01v8 W=2     L=16.5  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPUF_2    mpuf_3    pu     mpuf_2    vdd  sky130_fd_pr__pfet_01v8 W=2     L=16.5  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPUF_3    uf        pu     mpuf_3    vdd  sky130_fd_pr__pfet_01v8 W=2     L=16.5  ad=0.58   as=0.58   pd=4.58   ps=4.58
 
 XMPUM_0    mpum_1    pu     vdd       vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58 $ vcm current
 XMPUM_1    mpum_2    pu     mpum_1    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
@@ -242,10 +242,10 @@ XMPV7_1    mpv7_2    pv     mpv7_1    vdd  sky130_fd_pr__pfet_01v8 W=2     L=8  
 XMPV7_2    mpv7_3    pv     mpv7_2    vdd  sky130_fd_pr__pfet_01v8 W=2     L=8   ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMPV7_3    pv        pv     mpv7_3    vdd  sky130_fd_pr__pfet_01v8 W=2     L=8   ad=0.58   as=0.58   pd=4.58   ps=4.58
 
-XMPVG_0    mpvg_1    pv     vdd       vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58 $ gain DAC unit
-XMPVG_1    mpvg_2    pv     mpvg_1    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMPVG_2    mpvg_3    pv     mpvg_2    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMPVG_3    ug        pv     mpvg_3    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPVG_0    mpvg_1    pv     vdd       vdd  sky130_fd_pr__pfet_01v8 W=2     L=14.3  ad=0.58   as=0.58   pd=4.58   ps=4.58 $ gain DAC unit
+XMPVG_1    mpvg_2    pv     mpvg_1    vdd  sky130_fd_pr__pfet_01v8 W=2     L=14.3  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPVG_2    mpvg_3    pv     mpvg_2    vdd  sky130_fd_pr__pfet_01v8 W=2     L=14.3  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPVG_3    ug        pv     mpvg_3    vdd  sky130_fd_pr__pfet_01v8 W=2     L=14.3  ad=0.58   as=0.58   pd=4.58   ps=4.58
 
 * internal vcm reference, n-well on vdd
 XMVCM      vss       vss    vcmi      vdd  sky130_fd_pr__pfet_01v8 W=10    L=1   ad=2.9    as=2.9    pd=20.58  ps=20.58 $ 0.2 nA, gm/ID 30

@@ -31,12 +31,12 @@ class TrimError(ValueError):
 
 def f0_scale(f_code):
     """If / Iref of the f0 DAC, to which f0 is proportional."""
-    return 0.69 + 0.02 * np.asarray(f_code, dtype=float)
+    return 0.837 + 0.0295 * np.asarray(f_code, dtype=float)
 
 
 def gain_scale(g_code):
     """(Ig / If) cubed, to which the midband gain is proportional."""
-    return (0.922 + 0.005 * np.asarray(g_code, dtype=float)) ** response.SECTIONS
+    return (0.8685 + 0.007 * np.asarray(g_code, dtype=float)) ** response.SECTIONS
 
 
 # ------------------------------------------------------------------------------

@@ -24,11 +24,11 @@ def iref_na(temp):
 
 
 def if_formula(iref, f_code):
-    return iref * (0.69 + 0.02 * f_code)
+    return iref * (0.837 + 0.0295 * f_code)
 
 
 def ig_formula(i_f, g_code):
-    return i_f * (0.922 + 0.005 * g_code)
+    return i_f * (0.8685 + 0.007 * g_code)
 
 
 # ------------------------------------------------------------------------------
@@ -187,7 +187,7 @@ def report_codes(corner, values):
     put("vcm_settled", values["vcm_settled"], "{:.4f}")
 
     if corner == "tt":
-        for prefix, nominal in (("f", 0.02 * iref), ("g", 0.005 * if_formula(iref, 0))):
+        for prefix, nominal in (("f", 0.0295 * iref), ("g", 0.007 * if_formula(iref, 0))):
             names = [f"sweep_{prefix}{code}" for code in range(32)]
             require(values, names, corner)
             curve = [1e9 * values[name] for name in names]
