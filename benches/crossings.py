@@ -125,6 +125,7 @@ def record(results, rows):
              "The shortest bench of each block was run once at each crossing, on the",
              "schematic, with the trimmed benches trimming at 27 C and 1.8 V on the",
              "crossing's process. A figure outside a row's limit is marked *outside*.",
+             "A bench that no row reads lists all its figures.",
              "",
              ".. list-table::",
              "   :header-rows: 1",
@@ -142,12 +143,13 @@ def record(results, rows):
         else:
             shown = []
             verdict = "inside"
+            judged = any(row.get("figure", "").startswith(f"{bench}.") for row in rows)
             for name, value in found.items():
                 limits = limit_text(rows, bench, name)
                 if outside(rows, bench, name, value):
                     verdict = "*outside*"
                     misses += 1
-                if limits or name in ("f_code", "g_code"):
+                if limits or name in ("f_code", "g_code") or not judged:
                     shown.append(f"{name} = {value:.4g}")
             figures = ", ".join(shown) if shown else "no figure printed"
             if not shown:

@@ -99,9 +99,9 @@ def bias(tag):
     0.34 If in every ota_fb tail, the current the fixed If copy gave them
     before the gm servo took over.
     """
-    return (f"Ibf{tag} vdd ibf{tag} {{iref*(0.837+0.0295*fcode)}}\n"
-            f"Ibg{tag} vdd ibg{tag} {{iref*(0.837+0.0295*fcode)*(0.8685+0.007*{G_CODE})}}\n"
-            f"Ibw{tag} vdd ibw{tag} {{0.085*iref*(0.837+0.0295*fcode)}}\n")
+    return (f"Ibf{tag} vdd ibf{tag} {{iref*(0.778+0.0295*fcode)}}\n"
+            f"Ibg{tag} vdd ibg{tag} {{iref*(0.778+0.0295*fcode)*(0.8685+0.007*{G_CODE})}}\n"
+            f"Ibw{tag} vdd ibw{tag} {{0.085*iref*(0.778+0.0295*fcode)}}\n")
 
 
 def deck(env, netlist, ports):

@@ -17,7 +17,7 @@
 * reference and the ratios do not move with supply.
 XMNR       zr        iref   vss       vss  sky130_fd_pr__nfet_01v8 W=28    L=8   ad=8.12   as=8.12   pd=56.58  ps=56.58 $ Iref, gm/ID 26
 XMCR       iref      vcas   zr        vss  sky130_fd_pr__nfet_01v8 W=40    L=2   ad=11.6   as=11.6   pd=80.58  ps=80.58 $ cascode, 0.5 nA per square
-XMNF       zf        iref   vss       vss  sky130_fd_pr__nfet_01v8 W=23.44 L=8   ad=6.798  as=6.798  pd=47.46  ps=47.46 $ 0.837 Iref, base of If
+XMNF       zf        iref   vss       vss  sky130_fd_pr__nfet_01v8 W=21.78 L=8   ad=6.316  as=6.316  pd=44.14  ps=44.14 $ 0.778 Iref, base of If
 XMCF       pf        vcas   zf        vss  sky130_fd_pr__nfet_01v8 W=33.7  L=2   ad=9.773  as=9.773  pd=67.98  ps=67.98
 XMNC       zc        iref   vss       vss  sky130_fd_pr__nfet_01v8 W=14    L=8   ad=4.06   as=4.06   pd=28.58  ps=28.58 $ Iref/2 for ibc
 XMCC       pr        vcas   zc        vss  sky130_fd_pr__nfet_01v8 W=20    L=2   ad=5.8    as=5.8    pd=40.58  ps=40.58

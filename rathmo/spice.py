@@ -24,6 +24,11 @@ CROSSINGS = {
     "ff_high_rc":  dict(process="ff", vdd=2.0, temp=70, rescap="high"),
 }
 
+# The same solver options as [spice] options in signoff/rathmo.toml. The
+# shunt of 1e14 Ohm on every node (0.02 pA at 1.8 V) keeps the operating
+# point out of a non-physical state of the gm servo at ff.
+SOLVER_OPTIONS = "rshunt=1e14"
+
 # The start-up file that sign-off gives ngspice for this kit
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -65,6 +70,7 @@ def header(process="tt", temp=27, vdd=1.8, rescap="typical", mismatch=False, see
               f".include {COMBINED}/rescap/{rc}.spice",
               f".include {COMBINED}/rescap/{rc}__lin.spice",
               f".option seed={seed}",
+              f".option {SOLVER_OPTIONS}",
               f".temp {temp}",
               f".param vdd={vdd}"]
     return "\n".join(lines) + "\n"

@@ -31,7 +31,7 @@ class TrimError(ValueError):
 
 def f0_scale(f_code):
     """If / Iref of the f0 DAC, to which f0 is proportional."""
-    return 0.837 + 0.0295 * np.asarray(f_code, dtype=float)
+    return 0.778 + 0.0295 * np.asarray(f_code, dtype=float)
 
 
 def gain_scale(g_code):

@@ -24,7 +24,7 @@ def iref_na(temp):
 
 
 def if_formula(iref, f_code):
-    return iref * (0.837 + 0.0295 * f_code)
+    return iref * (0.778 + 0.0295 * f_code)
 
 
 def ig_formula(i_f, g_code):

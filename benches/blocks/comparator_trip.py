@@ -66,7 +66,7 @@ def load_inverter():
 
 
 def reference_current(corner):
-    kelvin = spice.CORNERS[corner]["temp"] + 273.15
+    kelvin = spice.corner_settings(corner)["temp"] + 273.15
     return 10e-9 * kelvin / 300.15
 
 
@@ -84,7 +84,7 @@ def differential_pwl(points, shift=0.0):
 
 
 def deck(corner, stimulus, control, seed=None):
-    vdd = spice.CORNERS[corner]["vdd"]
+    vdd = spice.corner_settings(corner)["vdd"]
     if seed is None:
         header = spice.corner_header(corner)
     else:
@@ -134,7 +134,7 @@ def ramp_deck(corner, shift=0.0, seed=None):
     fall_end = rise_end + (RAMP_TOP - RAMP_END) / RAMP_RATE
     points = [(0, 0.0), (SETTLE, 0.0), (start, RAMP_START), (rise_end, RAMP_TOP),
               (fall_end, RAMP_END)]
-    half = spice.CORNERS[corner]["vdd"] / 2
+    half = spice.corner_settings(corner)["vdd"] / 2
     control = f"""tran 20u {fall_end:.6g}
 let vd = v(inp) - v(inn)
 meas tran out_start find v(out) at={start:.6g}
@@ -159,7 +159,7 @@ print supply_low supply_high"""
 
 def sine_deck(corner):
     end = SETTLE + 2 / SINE_FREQUENCY
-    half = spice.CORNERS[corner]["vdd"] / 2
+    half = spice.corner_settings(corner)["vdd"] / 2
     stimulus = (f"Vinp inp_source 0 SIN({VCM} {SINE_PEAK / 2} {SINE_FREQUENCY} {SETTLE})\n"
                 f"Vinn inn_source 0 SIN({VCM} {-SINE_PEAK / 2} {SINE_FREQUENCY} {SETTLE})\n")
     control = f"""tran 2u {end:.6g}
@@ -177,7 +177,7 @@ def hold_deck(corner):
               (SETTLE + HOLD_RISE + HOLD_TIME, top),
               (SETTLE + 2 * HOLD_RISE + HOLD_TIME, 0.0)]
     end = points[-1][0] + 1e-3
-    half = spice.CORNERS[corner]["vdd"] / 2
+    half = spice.corner_settings(corner)["vdd"] / 2
     control = f"""tran 2u {end:.6g}
 let vd = v(inp) - v(inn)
 meas tran cross_rise when vd={THRESHOLD} rise=1 td={SETTLE:.6g}
@@ -218,7 +218,7 @@ def need(record, found, name, keys):
 
 
 def ramp_trips(record, name, corner, found):
-    vdd = spice.CORNERS[corner]["vdd"]
+    vdd = spice.corner_settings(corner)["vdd"]
     if not need(record, found, name, ("out_start", "trip_rise", "trip_fall")):
         return None
     if found["out_start"] > 0.1 * vdd:
@@ -239,7 +239,7 @@ def judge_ramp(record, corner, suffix, found):
 
 def judge_idle(record, corner, found):
     name = f"{corner}.idle"
-    vdd = spice.CORNERS[corner]["vdd"]
+    vdd = spice.corner_settings(corner)["vdd"]
     if not need(record, found, name, ("out_low", "out_high", "supply_low", "supply_high")):
         return
     if found["out_low"] > 0.1 * vdd or found["out_high"] < 0.9 * vdd:
@@ -293,7 +293,8 @@ def judge_offset(record, found_by_seed, seeds):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--corners", nargs="+", default=list(CORNERS), choices=CORNERS)
+    parser.add_argument("--corners", nargs="+", default=list(CORNERS),
+                        choices=list(spice.CORNERS) + list(spice.CROSSINGS))
     parser.add_argument("--seeds", type=int, default=OFFSET_SEEDS,
                         help="mismatch draws at tt for the offset")
     parser.add_argument("--folder", type=Path, help="run folder, a new temporary one if not given")
@@ -330,7 +331,8 @@ def main():
             judge_hold(record, corner, found)
         else:
             found_by_seed[int(kind[len("seed"):])] = found
-    judge_offset(record, found_by_seed, arguments.seeds)
+    if arguments.seeds:
+        judge_offset(record, found_by_seed, arguments.seeds)
 
     for name, value in record.values.items():
         print(f"{name} = {value:.5g}")
