@@ -186,7 +186,7 @@ C2 and its common-mode share. One section at tt and F = 16 peaks at 115.1 Hz
 extracted against 126.8 Hz on the schematic (-9.2%, the section bench in
 ``signoff run signoff/bpf_section.toml`` and in ``signoff sim
 signoff/bpf_section.toml section --corner tt --schematic``), which narrows the
-trim margin of section 2.3. The schematic figure was 117.5 Hz before the ibw
+trim margin of the f0 DAC (section 1.17). The schematic figure was 117.5 Hz before the ibw
 chain. In an operating point of the schematic section at tt and F = 16,
 Iw = 0.085 If gives every ota_fb tail 3.53 nA, where the former W = 0.68 um
 copy of If gave 3.16 nA.
@@ -300,7 +300,7 @@ capacitance. The extraction of the drawn section lowers f0 by 7.7%, about 4
 codes, which puts the extracted part near F = 15, 27 and 5. The spread of 22
 codes between ss and ff leaves no centre at which the schematic and the
 extracted section both keep 4 codes at both ends, so the schematic's fast_hot
-code misses its margin (section 2.5).
+code missed its margin, which section 1.17 corrects.
 
 1.15 Section drift with the servo
 ---------------------------------
@@ -339,71 +339,74 @@ ff          1, 11        -1.06         +2.07        1.2, 3
 
 Over these points vcm moves from 0.912 V (0 C, 2.0 V) to 0.730 V (70 C,
 1.6 V), while K stays within 1.1%. Without the servo the vcm share alone was
-+2.2% and -3.1% a section (section 2.1), so the replicas, which sit on vcm
++2.2% and -3.1% a section (section 1.16), so the replicas, which sit on vcm
 with the sections, take that share out as well. A run with vcm held fixed was
 not made.
+
+1.16 Gain drift of the well-driven transconductor
+-------------------------------------------------
+
+The first cut trimmed to a midband gain of 858.7 at slow_cold and 551.9 at
+fast_hot. An earlier entry gave the section's drift as +3.0% at 0 C and -3.7%
+at 70 C from kappa_w alone, which cubed gives about 770 and 630 and does not
+explain the measured spread. A decomposition at tt with the codes held
+(F = 18, G = 14) splits the drift of K a section as follows.
+
+========================================== ========= ========= ====== ======
+Part                                       0 C       70 C      1.6 V  2.0 V
+========================================== ========= ========= ====== ======
+kappa_w of ota_fb, ideal PTAT currents     +3.1%     -3.8%
+vcm from the bias, -1.74 mV/K              +2.2%     -3.1%
+pb copy of the section (W = 0.68 um)       under 0.2% under 0.2% +1.3%  -1.2%
+========================================== ========= ========= ====== ======
+
+The bias currents held their ratios within 0.4%. A comment in the bias block
+said that the vcm diode's well tie compensates the threshold at ff and 70 C,
+but kappa_w of the ota_fb device is flat against well voltage in the kit
+(0.1429 to 0.1433 from 0.75 V to 0.87 V), so the claim was removed. The gm
+servo of sections 1.13 and 1.15 replaces the pb copy with the ibw chain and
+holds K within 1.1% and f0 within 2.1% over the whole range.
+
+1.17 Trim ranges against process and mismatch
+---------------------------------------------
+
+With the servo and the drawn section, f0 follows the NMOS replica's gm over
+the extracted capacitance, and the f0 DAC of 2% steps left the process and
+capacitor spread 22 of its 31 codes. On the 30 threshold samples at tt the
+trimmed G had a mean of 20.9 and a sigma of 4.9 codes, and one sample (seed
+22) lay beyond the gain DAC's plus or minus 7.7%. Both DACs were widened and
+centred, and the trim procedure's laws follow them.
+
+========= ===================================== ===================================
+DAC       Before                                Now
+========= ===================================== ===================================
+f0        If = Iref (0.843 + 0.0244 F)          If = Iref (0.778 + 0.0295 F)
+Gain      Ig = If (0.922 + 0.005 G)             Ig = If (0.8685 + 0.007 G)
+========= ===================================== ===================================
+
+The f0 unit is a PMOS copy of L = 16.5 um and the gain unit one of
+L = 14.3 um, against L = 20 um before. Measured on the bias alone at tt, the
+laws are 0.7778 + 0.02953 F and 0.8692 + 0.00697 G (slow_cold 0.7792 +
+0.03004 F, fast_hot 0.7753 + 0.02903 F). The gain step is 2.2% of the midband
+gain, so the trimmed gain lies within 1.1% of the target, and the f0 step
+is 2.2% to 3.8% of f0. The channel's ac bench (``signoff sim
+signoff/rathmo.toml ac -j 3``, extracted section) trims to F = 15, 25 and 6
+and G = 17 at tt, slow_cold and fast_hot.
+
+1.18 Operating point of the servo at ff
+---------------------------------------
+
+At ff, 27 C and 1.8 V the channel's operating point failed gmin and source
+stepping and settled in a state with no signal gain (a trimmed gain
+estimate of 8e-5), while the old DAC currents converged. A shunt of
+1e14 Ohm on every node (``rshunt``, 0.02 pA at 1.8 V) lets Newton's method
+reach the working state, which the start-up bench reaches from a supply
+ramp. It is set for every sign-off simulation and for the project's own runs.
 
 2. Open design problems
 =======================
 
-2.1 Gain and f0 drift of the well-driven transconductor
--------------------------------------------------------
-
-The plan relies on gm = ID/(n phi_t) with a PTAT current to hold f0 and K over
-temperature. ota_fb is driven on its n-wells, so its gm carries the factor
-(n-1)/n, which rises with temperature, while OTA1 is gate-driven. With ideal
-PTAT bias currents the section gain K moves by +3.0% at 0 C and -3.7% at 70 C
-against 27 C, and f0 by -5.6% and +5.9%. Cubed over three sections, the
-trimmed midband gain is 858.7 at slow_cold and 551.9 at fast_hot in the
-sign-off run. A well-driven OTA1 would track but was set aside, because it
-needs about 3.6 times the current for the same gm and puts S1's thermal noise
-near 45 uV. The fix is a bias current for ota_fb whose temperature coefficient
-cancels that of (n-1)/n, or a range extension that keeps the gate drive.
-
-2.2 Threshold spread
---------------------
-
-The first cut's threshold error had a sigma of about 5.5% over 30 samples at
-tt, mostly from the output offset of S3. With OTA2 as ``ota_int`` the error of
-the 29 samples that trimmed has a sigma of 3.09% (section 3.6), inside the
-row. The row still fails, because one sample of the 30 cannot be trimmed
-(section 2.4).
-
-2.3 f0 trim range at ss
------------------------
-
-At ss with high capacitance the untrimmed f0 at 27 C is about 91 Hz, so the
-sign-off run trims slow_cold to F = 31. Run by hand on six mismatch seeds at
-slow_cold, three parts gave f0 estimates of 86 Hz to 89 Hz, beyond the reach
-of the DAC, and the trim refused them. The well-driven gm adds the process
-spread of (n-1)/n to that of the capacitors, which the DAC range of 0.69 to
-1.31 Iref was not sized for. The nominal f0 at F = 16 must move up, or the
-range widen, when the drift of section 2.1 is fixed.
-
-2.4 Gain trim range against the spread of K
--------------------------------------------
-
-On the 30 threshold samples at tt the gain of the 100 Hz trim tone at the
-start code (F = G = 16) runs from 516 to 740. The trimmed G has a mean of
-20.9 and a sigma of 4.9 codes,
-so three samples trim to G = 29 and sample 22 (516 at the start code, 534
-estimated midband gain) lies beyond the DAC. The nominal section peaks at
-18.79 dB (K = 8.70) at G = 16, 2.2% under 8.9, which moves the mean by three
-times that, and the spread of K over mismatch is larger than the DAC's
-plus or minus 7.7%. Sample 22 gives the same gain with vcm held through
-1 MOhm, so the coupling of section 1.12 is not its cause. The gain DAC must be
-centred on the section's K and widened to cover the spread of K, or that
-spread reduced, so that G stays 4 codes from either end over 3 sigma.
-
-2.5 f0 trim range with the servo
---------------------------------
-
-With the servo, f0 follows the NMOS replica's gm over C, and the schematic
-trims to F = 1 at ff with low capacitance and F = 23 at ss with high
-capacitance. The DAC covers 31 steps of 2%, and 22 of them go to the process
-and capacitor spread, so 4 codes at each end and the 4-code shift of the
-extraction do not fit together. A DAC step of about 2.4% or a wider DAC
-would, and the trim procedure's DAC law would have to follow it.
+OPEN_PLACEHOLDER
 
 3. Working range and offsets of the section
 ===========================================
