@@ -403,6 +403,34 @@ estimate of 8e-5), while the old DAC currents converged. A shunt of
 reach the working state, which the start-up bench reaches from a supply
 ramp. It is set for every sign-off simulation and for the project's own runs.
 
+1.19 Supply current
+-------------------
+
+With the servo, the tripled OTA3 and the extracted section, the channel draws
+about 500 nA at tt against the 400 nA of the supply row (``signoff sim
+signoff/rathmo.toml supply --corner tt``). An operating point at tt and
+F = G = 16 splits it as 144 nA in the bias, 17 nA in the servo, 108.5 nA in
+each section and 13 nA in the comparator. Every current of a section follows
+If, and f0 = gm/C sets If for a given capacitance, so the current can only
+fall with the section's capacitors. Two attempts were made and neither is in
+the design.
+
+- Every capacitor of the section and If scaled by 0.638 (C1 84 units a half,
+  C2 4, common-mode arrays 14 and 11 a node, section 441 um by 363 um) gave
+  333.9 nA at tt, 382.2 nA at slow_cold and 289.7 nA at fast_hot, with noise
+  of 24.9 uV to 28.0 uV. The midband gain at fast_hot fell to 627.1, because
+  the servo's output rose 7.2% from 1.8 V to 2.0 V at 70 C at the lower
+  current (1.5% before), and the section drift bench gave K -6.9% and f0
+  +7.1% at ff, 70 C and 2.0 V. With the f0 DAC centre of section 1.17 and the
+  solver shunt of section 1.18 the same scaling trimmed fast_hot to an f0
+  estimate of 28 Hz, a state with the servo off its working point.
+- The servo at twice its share (ifs = If, two ibwr stacks) on top of the
+  scaling trimmed fast_hot to F = 0 and G = 31, with the common modes 0.1 V
+  below vcm.
+
+The scaling needs a servo whose balance holds over supply at a third less
+current before it can stand, and the supply row stays open until then.
+
 2. Open design problems
 =======================
 
