@@ -51,6 +51,22 @@ dc iload -10n 10n 1n
 let n = length(v(vcm)) - 1
 let middle = n/2
 let idle = v(vcm)[middle]
+
+* The input pins have no DC path but the 10 MOhm network, so a true solution
+* holds them on vcm. Where Newton fails at a step, ngspice takes the end of a
+* short transient as the solution, with the network still charging, and such
+* a point must not be read as the pin's error.
+let residue = vecmax(abs(v(inp) - v(vcm)))
+if vecmax(abs(v(inn) - v(vcm))) > residue
+  let residue = vecmax(abs(v(inn) - v(vcm)))
+end
+let pin_residue_mv = 1e3*residue
+echo "pin_residue_mv = $&pin_residue_mv"
+if pin_residue_mv > 1
+  echo "a sweep point is not a DC solution"
+  quit 1
+end
+
 let err_sink_mv = 1e3*(v(vcm)[0] - idle)
 let err_source_mv = 1e3*(v(vcm)[n] - idle)
 echo "err_source_mv = $&err_source_mv"

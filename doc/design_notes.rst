@@ -343,6 +343,23 @@ Over these points vcm moves from 0.912 V (0 C, 2.0 V) to 0.730 V (70 C,
 with the sections, take that share out as well. A run with vcm held fixed was
 not made.
 
+1.16 vcm pin under load
+-----------------------
+
+The vcm_buffer bench read 186.4 mV at +10 nA on the sweep (``signoff sim
+signoff/rathmo.toml vcm_buffer --corner tt``, extracted section). The point
+read is not a DC solution. Newton fails at that sweep step, and ngspice then
+takes the end of a short transient as the solution. A separate operating
+point at +10 nA after ``reset`` lands in the same place. At that point the S1 input pins
+sit at 0.42 V against vcm at 1.02 V, so 60 nA flows in each 10 MOhm return
+although the pins drive only gates, and ``a`` and ``b`` of the servo sit
+below the NMOS replica's sources. The same state was read on the schematic
+channel (110 mV), not on the bias and servo without the sections (0.30 mV).
+The bench now checks that the input pins lie within 1 mV of vcm at every
+sweep point and fails otherwise, so such a point is never read as the pin's
+error. With that check the schematic bench fails at tt (599 mV of residue)
+until Newton converges at +10 nA, which is still open.
+
 2. Open design problems
 =======================
 
