@@ -63,7 +63,7 @@ foreach code 0 31
 
   * the servo must be working before its loop is read
   op
-  let tail = @m.xservo.xmwa.msky130_fd_pr__pfet_01v8[id]
+  let tail = 4*@m.xservo.xmwaa_3.msky130_fd_pr__pfet_01v8[id]
   let drain = v(xservo.a) - v(xservo.sa)
   echo "code $code replica tail $&tail A, replica drain-source $&drain V"
   if tail < 0.5e-9

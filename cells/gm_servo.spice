@@ -22,8 +22,42 @@ XMDA       sa        dv_14     sb        vss   sky130_fd_pr__nfet_01v8 W=22.8  L
 XMDB       sa        dv_2      sb        vss   sky130_fd_pr__nfet_01v8 W=22.8  L=8   ad=6.612 as=6.612 pd=46.18 ps=46.18
 
 * well-driven replica of the ota_fb pair
-XMWA       spw       pbr       vdd       vdd   sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ota_fb tail unit
-XMWB       snw       pbr       vdd       vdd   sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Each tail is four stacks of four ota_fb tail units, the same W/L at 16
+* times the area. A single unit gave 5.7 mV of input offset sigma, nearly
+* all from the two tails, since only the source degeneration carries their
+* difference and the replica's Gm is 3.5 per volt of its tail current.
+XMWAA_0    mwaa_1    pbr       vdd       vdd   sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ota_fb tail, 4 x 4 units
+XMWAA_1    mwaa_2    pbr       mwaa_1    vdd   sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMWAA_2    mwaa_3    pbr       mwaa_2    vdd   sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMWAA_3    spw       pbr       mwaa_3    vdd   sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMWAB_0    mwab_1    pbr       vdd       vdd   sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMWAB_1    mwab_2    pbr       mwab_1    vdd   sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMWAB_2    mwab_3    pbr       mwab_2    vdd   sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMWAB_3    spw       pbr       mwab_3    vdd   sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMWAC_0    mwac_1    pbr       vdd       vdd   sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMWAC_1    mwac_2    pbr       mwac_1    vdd   sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMWAC_2    mwac_3    pbr       mwac_2    vdd   sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMWAC_3    spw       pbr       mwac_3    vdd   sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMWAD_0    mwad_1    pbr       vdd       vdd   sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMWAD_1    mwad_2    pbr       mwad_1    vdd   sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMWAD_2    mwad_3    pbr       mwad_2    vdd   sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMWAD_3    spw       pbr       mwad_3    vdd   sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMWBA_0    mwba_1    pbr       vdd       vdd   sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMWBA_1    mwba_2    pbr       mwba_1    vdd   sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMWBA_2    mwba_3    pbr       mwba_2    vdd   sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMWBA_3    snw       pbr       mwba_3    vdd   sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMWBB_0    mwbb_1    pbr       vdd       vdd   sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMWBB_1    mwbb_2    pbr       mwbb_1    vdd   sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMWBB_2    mwbb_3    pbr       mwbb_2    vdd   sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMWBB_3    snw       pbr       mwbb_3    vdd   sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMWBC_0    mwbc_1    pbr       vdd       vdd   sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMWBC_1    mwbc_2    pbr       mwbc_1    vdd   sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMWBC_2    mwbc_3    pbr       mwbc_2    vdd   sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMWBC_3    snw       pbr       mwbc_3    vdd   sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMWBD_0    mwbd_1    pbr       vdd       vdd   sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMWBD_1    mwbd_2    pbr       mwbd_1    vdd   sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMWBD_2    mwbd_3    pbr       mwbd_2    vdd   sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMWBD_3    snw       pbr       mwbd_3    vdd   sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPA       a         vss       spw       vcm   sky130_fd_pr__pfet_01v8 W=64    L=16  ad=18.56 as=18.56 pd=128.6 ps=128.6 $ ota_fb pair at 16 times the area, W/L 4
 XMPB       b         vss       snw       dv_18 sky130_fd_pr__pfet_01v8 W=64    L=16  ad=18.56 as=18.56 pd=128.6 ps=128.6
 XMQA       spw       vss       snw       vcm   sky130_fd_pr__pfet_01v8 W=25.6  L=16  ad=7.424 as=7.424 pd=51.78 ps=51.78 $ W/L 1.6, k = 2.5 as in ota_fb
@@ -118,7 +152,22 @@ XMC2_0     mc2_1     iw        vss       vss   sky130_fd_pr__nfet_01v8 W=4     L
 XMC2_1     pbr       iw        mc2_1     vss   sky130_fd_pr__nfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMC3_0     mc3_1     iw        vss       vss   sky130_fd_pr__nfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMC3_1     pbr       iw        mc3_1     vss   sky130_fd_pr__nfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMM        pbr       pbr       vdd       vdd   sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58 as=0.58 pd=4.58 ps=4.58 $ master of the replica tails, 1:1
+XMMA_0     mma_1     pbr       vdd       vdd   sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58 as=0.58 pd=4.58 ps=4.58 $ master of the replica tails, 1:1 in the same array
+XMMA_1     mma_2     pbr       mma_1     vdd   sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMMA_2     mma_3     pbr       mma_2     vdd   sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMMA_3     pbr       pbr       mma_3     vdd   sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMMB_0     mmb_1     pbr       vdd       vdd   sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMMB_1     mmb_2     pbr       mmb_1     vdd   sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMMB_2     mmb_3     pbr       mmb_2     vdd   sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMMB_3     pbr       pbr       mmb_3     vdd   sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMMC_0     mmc_1     pbr       vdd       vdd   sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMMC_1     mmc_2     pbr       mmc_1     vdd   sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMMC_2     mmc_3     pbr       mmc_2     vdd   sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMMC_3     pbr       pbr       mmc_3     vdd   sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMMD_0     mmd_1     pbr       vdd       vdd   sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMMD_1     mmd_2     pbr       mmd_1     vdd   sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMMD_2     mmd_3     pbr       mmd_2     vdd   sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMMD_3     pbr       pbr       mmd_3     vdd   sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * integrator and common-mode capacitance
 XCAB a b sky130_fd_pr__cap_mim_m3_1 W=70.7 L=70.7

@@ -288,6 +288,17 @@ reworked.
   point (vcm 0.911 V, 440 nA at 0 C and 2.0 V). The loop opened at the error
   amplifier converges, so the closed loop defeats the stepping. The drift
   bench starts every point from the solution at 27 C and 1.8 V.
+- The well replica's tails were single ota_fb tail units (W = 2, L = 20).
+  Only the source degeneration carries the difference of the two tails to
+  ``a`` and ``b``, and the replica's Gm is 3.5 per volt of its tail current,
+  so 1.9% of tail mismatch is 5.4 mV at the well input. A hand run of the
+  replica alone (tails, pair and degeneration, drains held at 0.55 V, wells
+  165 mV apart, tt, fixed seeds 1 to 20 of the kit's mismatch) gave 5.69 mV
+  sigma of input offset. Each tail and the master are now four stacks of
+  four units, the same W/L at 16 times the area (1920 um2 of gate in all),
+  which gives 1.34 mV sigma on seeds 1 to 40, and 2.00 mV with three stacks
+  of three. The sinks on ``a`` and ``b`` (XMLA, XMLB) and the NMOS replica
+  are not in this figure.
 
 1.14 f0 DAC centre
 ------------------
