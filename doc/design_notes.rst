@@ -462,7 +462,15 @@ until Newton converges at +10 nA, which is still open.
 2. Open design problems
 =======================
 
-OPEN_PLACEHOLDER
+The rows that are still open are listed, with their figures, in
+``signoff/pending``. In short:
+
+- The supply current is about 500 nA at tt against 400 nA (section 1.19).
+- The vcm buffer's error at +10 nA is not measured, because Newton does not
+  converge at that load with the sections attached (section 1.20).
+- The start-up deck with the servo and the vcm pin network did not finish
+  within the 30 minutes that sign-off allows a run.
+- The Python model, the test buffer and the trim proof are not built yet.
 
 3. Working range and offsets of the section
 ===========================================
