@@ -10,8 +10,8 @@ ventricular lead and asserts ``sense`` while the filtered signal exceeds a
 200 mV threshold. Three equal OTA-C band-pass sections set a midband gain of
 705 between 70 Hz and 200 Hz. A bias block derives every transconductor
 current from a PTAT reference and applies a 5-bit f0 trim and a 5-bit gain
-trim. The measured figures are in section 1 of the README. They come from the
-schematic, as no block is drawn yet.
+trim. The measured figures are in section 1 of the README. The band-pass
+sections are simulated as the extracted layout of the drawn first section.
 
 2. Pins
 =======

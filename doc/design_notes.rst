@@ -119,9 +119,9 @@ ran. They are held in control variables instead.
 - Straight-line interpolation of the band edges erred by 0.5 Hz on a sparse
   grid. The measurement now interpolates dB against log frequency with a
   spline.
-- With Q 10% high, the nominal part trims to 715.6 instead of 700 to 710,
-  because the estimate of 699.7 lies just beyond half a gain step. The test
-  case is kept as a listed miss.
+- With Q 10% high, the nominal part trimmed to 715.6 instead of 700 to 710,
+  because the estimate of 699.7 lay just beyond half a gain step of 1.5%.
+  With the 2.2% steps of section 1.17 it trims to 705.0.
 
 1.11 Layout of the first section
 --------------------------------
@@ -216,6 +216,10 @@ fast_hot    31     50.9 at 10.4 kHz  72.0 at 2.54 kHz   50.9
 
 The same run gives the extracted section's f0 at F = 16 as 115.1 Hz at tt,
 96.0 Hz at slow_cold and 141.2 Hz at fast_hot.
+These figures take If = Iref (0.69 + 0.02 F). With the f0 DAC of section
+1.17 (If = Iref (0.778 + 0.0295 F)) the sign-off run of ``.ci/run`` gives
+smallest margins of 52.3, 55.5 and 50.3 degrees and f0 at F = 16 of
+139.9 Hz, 116.9 Hz and 171.8 Hz at tt, slow_cold and fast_hot.
 
 1.12 Threshold sources loading vcm
 ----------------------------------
@@ -459,6 +463,21 @@ sweep point and fails otherwise, so such a point is never read as the pin's
 error. With that check the schematic bench fails at tt (599 mV of residue)
 until Newton converges at +10 nA, which is still open.
 
+1.21 Range crossings
+--------------------
+
+``make crossings`` runs the shortest bench of each block once at ss, 0 C,
+1.6 V; ff, 70 C, 1.6 V; ss, 0 C, 1.6 V with low R and C; and ff, 70 C, 2.0 V
+with high R and C, on the schematic. Its record is ``doc/crossings.rst``. The
+run recorded there was made on the cells of commit 660b11c, before the servo's
+replica tails became 4 x 4 arrays. Every figure that a row reads lies inside
+its limit: the trims reach F = 7 to 15 and G = 15, the midband gain is 690.7
+to 706.2, the smallest loop margins are 51.4 and 74.8 degrees, the DAC leakage
+is at most 0.026 LSB and the vcm error at most 0.36 mV. The start-up deck
+settled in 17.7 ms and 15.6 ms at the two ss crossings and did not finish
+within 30 minutes at the two ff crossings, the same miss as the startup rows
+at the sign-off corners.
+
 2. Open design problems
 =======================
 
@@ -469,7 +488,9 @@ The rows that are still open are listed, with their figures, in
 - The vcm buffer's error at +10 nA is not measured, because Newton does not
   converge at that load with the sections attached (section 1.20).
 - The start-up deck with the servo and the vcm pin network did not finish
-  within the 30 minutes that sign-off allows a run.
+  within the 30 minutes that sign-off allows a run at tt and fast_hot.
+- Two of the ten THD mismatch samples find no working operating point in
+  their trim run.
 - The Python model, the test buffer and the trim proof are not built yet.
 
 3. Working range and offsets of the section

@@ -35,7 +35,7 @@ Severity is *blocking* where a row of the specification fails on some parts,
      - blocking
      - Tones at 100 and 140 Hz.
      - trim unit tests with Q moved by plus and minus 10%, gain_mid at every
-       corner. The Q high case trims to 715.6, a listed miss of the unit test
+       corner. The Q high case trims to 705.0 with the present gain DAC
        (section 2).
    * - R3
      - Internal node DC gain gm1/gm3 = 19.3 lets the previous section's offset
@@ -116,7 +116,7 @@ Severity is *blocking* where a row of the specification fails on some parts,
        area. OTA3 is three ota_fb and C1 is tripled, which keeps f0 and Q and
        divides the internal node's DC gain by three.
      - int_dc row on the 30 threshold samples, with the working range taken
-       from the section bench (design notes 1.14)
+       from the section bench (design notes 3.1)
    * - N2
      - vcm sourced about 0.2 nA and moved about 120 mV from 0 C to 70 C, and
        every bench copied it through an ideal amplifier, which hid both.
@@ -125,7 +125,8 @@ Severity is *blocking* where a row of the specification fails on some parts,
        benches drive the inputs from a floating source returned to the pin
        through 10 MOhm each, with 1 kOhm leads and 2 pF pads, and apply the
        threshold as a floating source on each side of the pin.
-     - vcm_drive row at every corner, and every channel bench
+     - every channel bench; the vcm_drive row at every corner is still open
+       (not measured, design notes 1.20)
    * - N3
      - The comment on the vcm diode's well tie claimed a compensation that the
        models do not show, and the design notes gave a drift per section that
@@ -133,7 +134,7 @@ Severity is *blocking* where a row of the specification fails on some parts,
      - degrading (record)
      - The claim is removed and design notes 2.1 gives the decomposition at
        tt with the codes held (kappa_w, vcm, supply).
-     - design notes 2.1 and the drift table of design notes 1.12
+     - design notes 1.16 and the drift table of design notes 1.15
    * - B1
      - The well replica's own offset (4 mV sigma, 10.3 mV with mirrors and
        loads) swamps a 35 mV comparison in the gm servo, and the loop can
@@ -142,22 +143,23 @@ Severity is *blocking* where a row of the specification fails on some parts,
      - The replicas take about 150 mV on the wells and 30 mV on the NMOS gates
        from one divider, the well replica is sized for 2 mV sigma, and a
        start-up path covers the replica offset.
-     - code_margin rows (trim codes at least 4 from either end), servo_pm and
-       startup rows
+     - trim_codes and trim_codes_mismatch rows (codes at least 4 from either
+       end), servo_pm row; the replica's offset is 1.34 mV sigma over 40
+       seeds (design notes 1.13); the startup rows are still open
    * - B2
      - The sections' copy chain sat outside the servo loop, so supply moved
        the tails of the sections and not the replica's.
      - degrading
      - The replica tail runs through the same cascoded chain of equal units at
        the same node voltages as the sections' tails.
-     - gain_mid at every corner, drift table of design notes 1.12
+     - gain_mid at every corner, drift table of design notes 1.15
    * - B3
      - A servo that holds K leaves the drift of gm1 in f0, and an NMOS replica
        biased apart from OTA1 moves that path's drift into K.
      - degrading (band edges)
      - The NMOS replica is fed from If through a copy of OTA1's own diode and
        tail units, so F trims f0 and G trims K independently.
-     - f_low and f_high at every corner, drift table of design notes 1.12
+     - f_low and f_high at every corner, drift table of design notes 1.15
    * - B4
      - A 4 mV sigma budget for S3's output offset was out of reach with one
        cell for OTA2 to OTA4 (10.3 mV sigma from pair, mirrors, loads and
@@ -165,12 +167,14 @@ Severity is *blocking* where a row of the specification fails on some parts,
      - degrading
      - The budget is 6.5 mV sigma, and OTA2 is its own cell with four times
        the mirror and load area, its loads on the internal node's loop.
-     - threshold row (30 samples), offset terms in design notes 1.14
+     - threshold row (30 samples), offset terms in design notes 3.2 and 3.4
 
 2. Trim estimate at Q plus 10%
 ==============================
 
-The trim unit test with Q 10% high trims the nominal part to a midband gain of
-715.6, outside the 700 to 710 that the test asks for, because the estimate of
-699.7 lies just beyond half a gain step from the nearest code. It is kept as a
-listed miss of the test suite. The specification's 670 to 740 still holds.
+With the gain DAC of 1.5% steps, the trim unit test with Q 10% high trimmed
+the nominal part to a midband gain of 715.6, outside the 700 to 710 that the
+test asks for, because the estimate of 699.7 lay just beyond half a gain step
+from the nearest code, and the case was a listed miss. With the 2.2% steps of
+design notes 1.17 the same estimate lies inside half a step, the part trims
+to G = 16 and 705.0, and the case passes.
