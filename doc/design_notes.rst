@@ -488,7 +488,8 @@ The rows that are still open are listed, with their figures, in
 - The vcm buffer's error at +10 nA is not measured, because Newton does not
   converge at that load with the sections attached (section 1.20).
 - The start-up deck with the servo and the vcm pin network did not finish
-  within the 30 minutes that sign-off allows a run at tt and fast_hot.
+  within the 30 minutes that sign-off allows a run at tt (21.7 ms at
+  slow_cold, 7.8 ms at fast_hot).
 - Two of the ten THD mismatch samples find no working operating point in
   their trim run.
 - The Python model, the test buffer and the trim proof are not built yet.

@@ -44,7 +44,7 @@ The table below comes from `signoff run signoff/rathmo.toml` as run by `.ci/run`
 | Test waveform at 1.5 x detected | 1 | 1 | 1 | 1 | met |
 | Test waveform at 0.5 x detected | 0 | 0 | 0 | 0 | met |
 | THD at 200 mV output, 120 Hz (%) | at most 1 | 0.314 | 0.332 | 0.264 | met |
-| THD on 10 mismatch samples at tt (%) | at most 1 each | 0.27 to 0.40 on 8 samples; 2 not measured | | | open, pending |
+| THD on 10 mismatch samples at tt (%) | at most 1 each | 0.27 to 0.40 on 8 samples; 2 samples found no working operating point | | | failed the run, now pending |
 | Input noise, 1 Hz to 1 kHz (uV rms) | at most 40 (stretch 25) | 22.29 | 21.29 | 23.89 | met, stretch met |
 | Threshold error, 30 samples at tt (%) | -15 to 15 at 3 sigma | mean -0.67, sigma 3.87, 3 sigma -12.3 to +10.9 | | | met |
 | Internal node pair DC, 30 samples at tt (mV) | at most 130 | 46.4 largest | | | met |
@@ -54,10 +54,10 @@ The table below comes from `signoff run signoff/rathmo.toml` as run by `.ci/run`
 | Common-mode loop phase margin (deg) | at least 45 | 52.3 | 55.5 | 50.3 | met |
 | gm servo loop phase margin (deg) | at least 45 | 70.4 | 73.8 | 67.9 | met |
 | vcm error at plus and minus 10 nA (mV) | at most 5 | not measured | 0.36 | 0.26 | open at tt, pending |
-| Start-up from a 1 ms supply ramp (ms) | at most 50 | not measured (over 30 min) | 21.7 | not measured (over 30 min) | open, pending |
+| Start-up from a 1 ms supply ramp (ms) | at most 50 | not measured (over 30 min) | 21.7 | 7.8 | open at tt, pending |
 | Model against transistors, midband gain (dB) | -0.5 to 0.5 | | | | not built, pending |
 
-The drawn section alone (`signoff run signoff/bpf_section.toml`, same run) is SIGNOFF PASS: zero DRC errors in Magic and KLayout, an LVS match, and a smallest common-mode loop margin of 50.3 degrees on the extracted section. `signoff/pending` lists every row, cell and fault that is not met or not built yet, with its figures and the attempts made.
+The verdict of that run is SIGNOFF FAIL, because the THD mismatch row had two samples without a working operating point and was not yet in `signoff/pending`; it has been listed there since. The drawn section alone (`signoff run signoff/bpf_section.toml`, same run) is SIGNOFF PASS: zero DRC errors in Magic and KLayout, an LVS match, and a smallest common-mode loop margin of 50.3 degrees on the extracted section. `signoff/pending` lists every row, cell and fault that is not met or not built yet, with its figures and the attempts made.
 
 ## 2. Setting up and running
 
