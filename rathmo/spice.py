@@ -5,6 +5,7 @@
 import os
 import re
 import subprocess
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -24,10 +25,8 @@ CROSSINGS = {
     "ff_high_rc":  dict(process="ff", vdd=2.0, temp=70, rescap="high"),
 }
 
-# The same solver options as [spice] options in signoff/rathmo.toml. The
-# shunt of 1e14 Ohm on every node (0.02 pA at 1.8 V) keeps the operating
-# point out of a non-physical state of the gm servo at ff.
-SOLVER_OPTIONS = "rshunt=1e14"
+# Own runs take the solver options that sign-off gives every simulation
+SOLVER_OPTIONS = tomllib.loads((ROOT / "signoff" / "rathmo.toml").read_text())["spice"]["options"]
 
 # The start-up file that sign-off gives ngspice for this kit
 SPICEINIT = """set num_threads=1
@@ -74,6 +73,26 @@ def header(process="tt", temp=27, vdd=1.8, rescap="typical", mismatch=False, see
               f".temp {temp}",
               f".param vdd={vdd}"]
     return "\n".join(lines) + "\n"
+
+
+def application_network(vdiff):
+    """Floating source at sig, returned to the vcm pin, leads, pads and threshold."""
+    return f"""* floating signal source, returned to the vcm pin
+Esig sq  sn sig 0 1
+Vdif sp  sq {vdiff}
+Rbp  sp  vcm 10meg
+Rbn  sn  vcm 10meg
+
+* leads and pads
+Rlp  sp  inp 1k
+Rln  sn  inn 1k
+Cpp  inp 0 2p
+Cpn  inn 0 2p
+
+* threshold, floating on the vcm pin
+Vthp thp vcm 0.1
+Vthn vcm thn 0.1
+"""
 
 
 def corner_settings(name):

@@ -60,18 +60,8 @@ Vdd   vdd 0 {vdd}
 Vref  aux 0 {vdd}
 Biref aux iref i={{10n*(temper+273.15)/300.15}}
 
-* input network, returned to the vcm pin
 Vsig sig 0 dc 0 ac 1
-Esig sp sn sig 0 1
-Rbp  sp  vcm 10meg
-Rbn  sn  vcm 10meg
-Rlp  sp  inp 1k
-Rln  sn  inn 1k
-Cpp  inp 0 2p
-Cpn  inn 0 2p
-Vthp thp vcm 0.1
-Vthn vcm thn 0.1
-
+{spice.application_network(0)}
 * trim code
 {bits(f_code, "f", vdd)}{bits(g_code, "g", vdd)}
 Xdut inp inn thp thn iref f0 f1 f2 f3 f4 g0 g1 g2 g3 g4 sense vcm vdd 0 rathmo
