@@ -96,6 +96,7 @@ def deck(env, temp, vdd, f_code, g_code, signal, control, vdiff=0.0):
 
 def simulate(env, name, text):
     folder = Path(env["SIGNOFF_DIR"])
+    text = spice.with_nodesets(text, folder, name)
     found = spice.figures(spice.run(text, folder, name))
     if "draw_measure_v" in found:
         print(f"draw_measure_v = {found['draw_measure_v']:.9g}")
@@ -324,8 +325,46 @@ echo "idd_na = $&idd_na"
     print(f"idd_na = {need(found, 'idd_na', 'supply'):.5g}")
 
 
+# ------------------------------------------------------------------------------
+# vcm pin under load
+# ------------------------------------------------------------------------------
+
+LOAD_A = 10e-9
+PIN_CODE = 16
+
+
+def vcm_buffer(env):
+    """vcm pin error with 10 nA sourced from it and sunk into it, at F = G = 16."""
+    temp, vdd = corner(env)
+    control = ["op", "let offset_mv = 1e3*(v(vcm) - v(xdut.xbias.vcmi))",
+               'echo "offset_mv = $&offset_mv"']
+    for name, load in (("idle", 0.0), ("source", LOAD_A), ("sink", -LOAD_A)):
+        control += [f"alter iload dc={load:g}", "op",
+                    f'echo "vcm_{name}_v = $&v(vcm)"',
+                    "let residue = 1e3*abs(v(inp) - v(vcm))",
+                    f'echo "residue_{name}_p_mv = $&residue"',
+                    "let residue = 1e3*abs(v(inn) - v(vcm))",
+                    f'echo "residue_{name}_n_mv = $&residue"']
+    source = "Vsig sig 0 dc 0\nIload vcm 0 dc 0\n"
+    found, _ = simulate(env, "vcm_buffer", deck(env, temp, vdd, PIN_CODE, PIN_CODE, source,
+                                                "\n".join(control) + "\n", vdiff=0.0))
+
+    # The input pins have no DC path but the 10 MOhm returns, so a DC solution
+    # holds them on vcm.
+    for name in ("idle", "source", "sink"):
+        if max(need(found, f"residue_{name}_{side}_mv", "vcm_buffer") for side in "pn") > 1:
+            raise SystemExit(f"vcm_buffer: the {name} point is not a DC solution")
+    idle = need(found, "vcm_idle_v", "vcm_buffer")
+    source_mv = (need(found, "vcm_source_v", "vcm_buffer") - idle) * 1e3
+    sink_mv = (need(found, "vcm_sink_v", "vcm_buffer") - idle) * 1e3
+    print(f"vcm_idle_v = {idle:.6g}")
+    print(f"err_source_mv = {source_mv:.4g}")
+    print(f"err_sink_mv = {sink_mv:.4g}")
+    print(f"err_max_mv = {max(abs(source_mv), abs(sink_mv)):.4g}")
+
+
 BENCHES = {"ac": ac, "detect": detect, "thd": thd, "noise": noise,
-           "threshold": threshold, "supply": supply}
+           "threshold": threshold, "supply": supply, "vcm_buffer": vcm_buffer}
 
 
 if __name__ == "__main__":

@@ -417,6 +417,8 @@ estimate of 8e-5), while the old DAC currents converged. A shunt of
 1e14 Ohm on every node (``rshunt``, 0.02 pA at 1.8 V) lets Newton's method
 reach the working state, which the start-up bench reaches from a supply
 ramp. It is set for every sign-off simulation and for the project's own runs.
+The state without gain was no DC solution but the residue of ngspice's
+transient fallback (section 1.22).
 
 1.19 Supply current
 -------------------
@@ -458,10 +460,13 @@ sit at 0.42 V against vcm at 1.02 V, so 60 nA flows in each 10 MOhm return
 although the pins drive only gates, and ``a`` and ``b`` of the servo sit
 below the NMOS replica's sources. The same state was read on the schematic
 channel (110 mV), not on the bias and servo without the sections (0.30 mV).
-The bench now checks that the input pins lie within 1 mV of vcm at every
-sweep point and fails otherwise, so such a point is never read as the pin's
-error. With that check the schematic bench fails at tt (599 mV of residue)
-until Newton converges at +10 nA, which is still open.
+The bench checks that the input pins lie within 1 mV of vcm at every point
+and fails otherwise, so such a point is never read as the pin's error. The
+bench is now part of ``benches/channel.py``, with the channel's own input
+network, and takes three operating points (no load, 10 nA sourced, 10 nA
+sunk) in the two passes of section 1.22. It reads 0.304, 0.363 and 0.263 mV
+at tt, slow_cold and fast_hot (``signoff sim signoff/rathmo.toml vcm_buffer
+--corner X``, extracted section).
 
 1.21 Range crossings
 --------------------
@@ -478,6 +483,30 @@ settled in 17.7 ms and 15.6 ms at the two ss crossings and did not finish
 within 30 minutes at the two ff crossings, the same miss as the startup rows
 at the sign-off corners.
 
+1.22 Operating point at a gmin of 1e-15 S
+-----------------------------------------
+
+The benches set gmin to 1e-15 S, because the default adds picoamperes across
+every junction. At that gmin Newton's method, gmin stepping and source
+stepping all fail on some draws of the channel, and ngspice then takes the
+end of a 10 us transient as the operating point. On THD sample 2 at tt the
+trim run's ac analysis read a gain of 8e-7 from such a state, with vcm at
+1.10 V, the input pins at 0.59 V and the supply source taking in 11.7 uA.
+The first operating point of the same run had converged by source stepping,
+so the failure depends on the path and not on a second state of the circuit.
+
+Every channel run now goes in two passes. The first finds the operating
+point at the default gmin, where Newton converges, and writes every node
+voltage. The second is the measurement at 1e-15 S with those voltages as
+``.nodeset`` lines. Sample 2 then trims to F = 12 and G = 26 and gives 0.26%
+THD, and its trim run takes 5 s instead of 50 s. The 1e-12 S pass alone read
+a tone gain 0.4% below the 1e-15 S run, so only the second pass is measured.
+``rathmo/spice.py`` refuses any run whose log shows the transient fallback.
+With both, the thd_mismatch row holds on all ten samples, 0.26% to 0.43%
+(``signoff sim signoff/rathmo.toml thd --corner tt --samples 10``, extracted
+section), and the channel's other figures at fast_hot are unchanged (ac bench,
+gain 696.12, F = 6, G = 17).
+
 2. Open design problems
 =======================
 
@@ -485,13 +514,9 @@ The rows that are still open are listed, with their figures, in
 ``signoff/pending``. In short:
 
 - The supply current is about 500 nA at tt against 400 nA (section 1.19).
-- The vcm buffer's error at +10 nA is not measured, because Newton does not
-  converge at that load with the sections attached (section 1.20).
 - The start-up deck with the servo and the vcm pin network did not finish
   within the 30 minutes that sign-off allows a run at tt (21.7 ms at
   slow_cold, 7.8 ms at fast_hot).
-- Two of the ten THD mismatch samples find no working operating point in
-  their trim run.
 - The Python model, the test buffer and the trim proof are not built yet.
 
 3. Working range and offsets of the section

@@ -125,8 +125,7 @@ Severity is *blocking* where a row of the specification fails on some parts,
        benches drive the inputs from a floating source returned to the pin
        through 10 MOhm each, with 1 kOhm leads and 2 pF pads, and apply the
        threshold as a floating source on each side of the pin.
-     - every channel bench; the vcm_drive row at every corner is still open
-       (not measured, design notes 1.20)
+     - every channel bench; the vcm_drive row at every corner
    * - N3
      - The comment on the vcm diode's well tie claimed a compensation that the
        models do not show, and the design notes gave a drift per section that

@@ -151,7 +151,54 @@ def run(deck_text, folder, name="run", timeout=1800):
                 "Error:", "Error on line", "is not available"):
         if bad in text:
             raise SimulationError(f"ngspice reported '{bad}' in {log}")
+
+    # Where Newton, gmin and source stepping all fail, ngspice takes the end of
+    # a 10 us transient as the operating point. With nanoampere currents and
+    # picofarad nodes that state is far from DC, so such a run is refused.
+    if "Transient op started" in text:
+        raise SimulationError(f"no DC operating point, ngspice fell back to a transient: see {log}")
     return text
+
+
+# ------------------------------------------------------------------------------
+# Operating point in two passes
+# ------------------------------------------------------------------------------
+
+# At the benches' gmin of 1e-15 S Newton often fails to reach the channel's
+# operating point from the kit's junction start values. At the default gmin it
+# converges, and its node voltages as .nodeset lines carry the run at 1e-15 S
+# to its own solution.
+NODESET_GMIN = "1e-12"
+
+
+def operating_nodesets(deck_text, folder, name):
+    """Node voltages of the deck's circuit at the default gmin, as .nodeset lines."""
+    start = deck_text.index(".control")
+    probe = (deck_text[:start] + ".control\nset num_threads=1\nset filetype=ascii\n"
+             f"option gmin={NODESET_GMIN}\nop\nwrite {name}.raw\n.endc\n.end\n")
+    run(probe, folder, name)
+    values = read_raw(Path(folder) / f"{name}.raw")
+    return "".join(f".nodeset {vector}={value:.9g}\n" for vector, value in values.items()
+                   if vector.startswith("v(") and "#" not in vector)
+
+
+def with_nodesets(deck_text, folder, name):
+    """The deck with the node voltages of a first pass set before its control block."""
+    lines = operating_nodesets(deck_text, folder, f"{name}_nodeset")
+    start = deck_text.index(".control")
+    return deck_text[:start] + lines + deck_text[start:]
+
+
+def read_raw(path):
+    """Vectors of a one-point ASCII raw file."""
+    lines = Path(path).read_text().splitlines()
+    count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+    first = lines.index("Variables:") + 1
+    names = [lines[first + k].split()[1] for k in range(count)]
+    tokens = " ".join(lines[lines.index("Values:") + 1:]).split()[1:]
+    if len(tokens) != count:
+        raise SimulationError(f"{path}: {len(tokens)} values for {count} vectors")
+    return dict(zip(names, map(float, tokens)))
 
 
 def figures(text):

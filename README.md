@@ -94,7 +94,7 @@ The first section is drawn by `layout/bpf_section.py` with gdstk from the kit's 
 |---|---|
 | `cells/` | One subcircuit a file: `ota_in`, `ota_int`, `ota_fb`, `cmfb`, `bpf_core`, `bpf_section`, `trim_dac`, `gm_servo`, `vcm_buffer`, `bias`, `comparator`, `rathmo` |
 | `layout/` | The layout script of S1 and its picture renderer |
-| `benches/` | Sign-off benches: `channel.py` (ac, detect, thd, noise, threshold, supply), `section_loops.py`, `servo.sp`, `vcm_buffer.sp`, `startup.sp`, `dac_leak.sp`; `crossings.py`; block design benches in `benches/blocks/` |
+| `benches/` | Sign-off benches: `channel.py` (ac, detect, thd, noise, threshold, supply, vcm_buffer), `section_loops.py`, `servo.sp`, `startup.sp`, `dac_leak.sp`; `crossings.py`; block design benches in `benches/blocks/` |
 | `rathmo/` | Python: nominal response, test waveform, trim procedure, measurements, gm/ID sweep, simulator helpers |
 | `signoff/` | Sign-off configurations, the locked limits and the pending list |
 | `tests/` | Unit tests, and the planted faults in `tests/faults/` |
