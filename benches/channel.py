@@ -53,11 +53,6 @@ def header(env, temp, vdd):
 # Circuit
 # ------------------------------------------------------------------------------
 
-def bits(code, prefix, vdd):
-    """Trim pin sources, LSB first, levels from the supply."""
-    return "".join(f"V{prefix}{i} {prefix}{i} 0 {vdd if code >> i & 1 else 0}\n" for i in range(5))
-
-
 def circuit(env, vdd, f_code, g_code, signal, vdiff=0.0):
     """The channel between its bench parts.
 
@@ -78,7 +73,7 @@ Biref aux iref i={{10n*(temper+273.15)/300.15}}
 
 {spice.application_network(vdiff)}
 * trim code
-{bits(f_code, "f", vdd)}{bits(g_code, "g", vdd)}
+{spice.trim_pins(f_code, "f", vdd)}{spice.trim_pins(g_code, "g", vdd)}
 Xdut inp inn thp thn iref f0 f1 f2 f3 f4 g0 g1 g2 g3 g4 sense vcm vdd 0 rathmo
 Xload sense 0 0 vld vld senseb sky130_fd_sc_hd__inv_1
 

@@ -5,7 +5,9 @@
 import os
 import re
 import subprocess
+import sys
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -117,6 +119,11 @@ def standard_cell(name):
     return text[start:text.index(".ends", start) + len(".ends")] + "\n"
 
 
+def trim_pins(code, prefix, vdd):
+    """Trim pin sources, LSB first, levels from the supply."""
+    return "".join(f"V{prefix}{i} {prefix}{i} 0 {vdd if code >> i & 1 else 0}\n" for i in range(5))
+
+
 def cell_includes(names):
     return "".join(f".include {ROOT / 'cells' / name}.spice\n" for name in names)
 
@@ -212,3 +219,43 @@ def figures(text):
             except ValueError:
                 continue
     return found
+
+
+# ------------------------------------------------------------------------------
+# Block bench jobs
+# ------------------------------------------------------------------------------
+
+class Record:
+    """Figures and failures gathered over a block bench's runs."""
+
+    def __init__(self):
+        self.values = {}
+        self.failures = []
+
+    def put(self, name, value):
+        self.values[name] = value
+
+    def fail(self, name, reason):
+        self.failures.append(f"{name}: {reason}")
+
+    def report(self):
+        """Print the figures and failures; the exit status of the bench."""
+        for name, value in self.values.items():
+            print(f"{name} = {value:.5g}")
+        for failure in self.failures:
+            print(f"FAILED {failure}", file=sys.stderr)
+        return 1 if self.failures else 0
+
+
+def run_job(job):
+    """One (name, deck text, folder) job for a process pool; figures or the error."""
+    name, text, folder = job
+    try:
+        return name, figures(run(text, Path(folder) / name, name="deck")), None
+    except (SimulationError, OSError, RuntimeError) as error:
+        return name, {}, str(error)
+
+
+def run_jobs(jobs, workers):
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(run_job, jobs))

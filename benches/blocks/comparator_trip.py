@@ -4,13 +4,9 @@
 # ------------------------------------------------------------------------------
 
 import argparse
-import functools
-import os
-import re
 import statistics
 import sys
 import tempfile
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
@@ -47,23 +43,11 @@ OFFSET_SEEDS       = 30
 MINIMUM_SEEDS      = 10
 PARALLEL_RUNS      = 2
 
-LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
-    "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 
 # ------------------------------------------------------------------------------
 # Deck parts
 # ------------------------------------------------------------------------------
-
-@functools.cache
-def load_inverter():
-    text = LIBRARY.read_text()
-    match = re.search(r"^\.subckt sky130_fd_sc_hd__inv_1 .*?^\.ends", text,
-                      re.MULTILINE | re.DOTALL)
-    if not match:
-        raise RuntimeError(f"sky130_fd_sc_hd__inv_1 not found in {LIBRARY}")
-    return match.group(0) + "\n"
-
 
 def reference_current(corner):
     kelvin = spice.corner_settings(corner)["temp"] + 273.15
@@ -92,7 +76,7 @@ def deck(corner, stimulus, control, seed=None):
     return f"""* comparator trip bench, {corner}
 {header}
 {spice.cell_includes(["comparator"])}
-{load_inverter()}
+{spice.standard_cell("sky130_fd_sc_hd__inv_1")}
 .option gmin=1e-15
 
 * supplies, the reference and the load inverter on their own sources
@@ -188,26 +172,6 @@ meas tran out_rise when v(out)={half} rise=1 td={SETTLE:.6g}"""
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
-
-class Record:
-    def __init__(self):
-        self.values = {}
-        self.failures = []
-
-    def put(self, name, value):
-        self.values[name] = value
-
-    def fail(self, name, reason):
-        self.failures.append(f"{name}: {reason}")
-
-
-def simulate(job):
-    name, text, folder = job
-    try:
-        return name, spice.figures(spice.run(text, folder / name, name="deck")), None
-    except (spice.SimulationError, OSError, RuntimeError) as error:
-        return name, {}, str(error)
-
 
 def need(record, found, name, keys):
     missing = [key for key in keys if key not in found]
@@ -311,10 +275,9 @@ def main():
     for seed in range(1, arguments.seeds + 1):
         jobs.append((f"tt.seed{seed}", ramp_deck("tt", seed=seed), folder))
 
-    with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
-        results = list(pool.map(simulate, jobs))
+    results = spice.run_jobs(jobs, PARALLEL_RUNS)
 
-    record = Record()
+    record = spice.Record()
     found_by_seed = {}
     for name, found, error in results:
         if error:
@@ -334,11 +297,7 @@ def main():
     if arguments.seeds:
         judge_offset(record, found_by_seed, arguments.seeds)
 
-    for name, value in record.values.items():
-        print(f"{name} = {value:.5g}")
-    for failure in record.failures:
-        print(f"FAILED {failure}", file=sys.stderr)
-    return 1 if record.failures else 0
+    return record.report()
 
 
 if __name__ == "__main__":

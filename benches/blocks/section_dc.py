@@ -5,12 +5,10 @@
 
 import argparse
 import math
-import os
 import re
 import statistics
 import sys
 import tempfile
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -61,8 +59,6 @@ GROUPS = {
 }
 PROBE_SHIFT     = 1e-3      # V
 
-LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
-    "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 SECTIONS = (("s1", "xdut.o1", "xdut.xs1.int"),
             ("s2", "xdut.o2", "xdut.xs2.int"),
@@ -72,20 +68,6 @@ SECTIONS = (("s1", "xdut.o1", "xdut.xs1.int"),
 # ------------------------------------------------------------------------------
 # Deck parts
 # ------------------------------------------------------------------------------
-
-def inverter():
-    text = LIBRARY.read_text()
-    match = re.search(r"^\.subckt sky130_fd_sc_hd__inv_1 .*?^\.ends", text,
-                      re.MULTILINE | re.DOTALL)
-    if not match:
-        raise RuntimeError(f"sky130_fd_sc_hd__inv_1 not found in {LIBRARY}")
-    return match.group(0) + "\n"
-
-
-def bits(code, prefix, vdd):
-    return "".join(f"V{prefix}{i} {prefix}{i} 0 {vdd if code >> i & 1 else 0}\n"
-                   for i in range(5))
-
 
 def cells(replace=None):
     """Cell includes, with one cell's text swapped in where given."""
@@ -119,7 +101,7 @@ def deck(corner, control, seed=None, replace=None, reference=None):
     return f"""* section DC bench, {corner}
 {header}
 {cells(replace)}
-{inverter()}
+{spice.standard_cell("sky130_fd_sc_hd__inv_1")}
 .option gmin=1e-15
 
 * supplies and reference
@@ -138,7 +120,7 @@ Rln   sn   inn {LEAD:g}
 {threshold}
 
 * fixed code
-{bits(F_CODE, "f", vdd)}{bits(G_CODE, "g", vdd)}
+{spice.trim_pins(F_CODE, "f", vdd)}{spice.trim_pins(G_CODE, "g", vdd)}
 Xdut  inp inn thp thn iref f0 f1 f2 f3 f4 g0 g1 g2 g3 g4 sense vcm vdd 0 rathmo
 Xload sense 0 0 vld vld senseb sky130_fd_sc_hd__inv_1
 
@@ -327,29 +309,6 @@ def need(found, key, run):
 # Runs
 # ------------------------------------------------------------------------------
 
-def simulate(job):
-    name, text, folder = job
-    try:
-        log = spice.run(text, folder / name, name="deck")
-        if "transient op" in log.lower():
-            raise spice.SimulationError(f"{name}: operating point fell back to a transient")
-        return name, spice.figures(log), None
-    except (spice.SimulationError, OSError, RuntimeError) as error:
-        return name, {}, str(error)
-
-
-class Record:
-    def __init__(self):
-        self.values = {}
-        self.failures = []
-
-    def put(self, name, value):
-        self.values[name] = value
-
-    def fail(self, name, reason):
-        self.failures.append(f"{name}: {reason}")
-
-
 def judge_sweep(record, name, found, folder):
     """Working range on both sides; the smaller internal node DC of the two."""
     steps = []
@@ -460,9 +419,8 @@ def main():
     # sources, so each corner is swept once with the threshold on a fixed
     # source at the vcm operating point (the section alone) and, at tt,
     # once on the pin as the channel is built.
-    with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
-        levels = list(pool.map(simulate, [(f"{corner}.vcm", vcm_deck(corner), folder)
-                                          for corner in arguments.corners]))
+    levels = spice.run_jobs([(f"{corner}.vcm", vcm_deck(corner), folder)
+                             for corner in arguments.corners], PARALLEL_RUNS)
     jobs = []
     for (name, found, error), corner in zip(levels, arguments.corners):
         if error or "vcm_v" not in found:
@@ -478,10 +436,9 @@ def main():
     seeds = range(arguments.first_seed, arguments.first_seed + arguments.seeds)
     jobs += [(f"tt.seed{seed}", sample_deck(seed), folder) for seed in seeds]
 
-    with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
-        results = list(pool.map(simulate, jobs))
+    results = spice.run_jobs(jobs, PARALLEL_RUNS)
 
-    record = Record()
+    record = spice.Record()
     working = None
     found_by_seed = {}
     found_by_group = {}
@@ -513,11 +470,7 @@ def main():
         else:
             record.fail("tt.probe", "not every probe run finished")
 
-    for name, value in record.values.items():
-        print(f"{name} = {value:.5g}")
-    for failure in record.failures:
-        print(f"FAILED {failure}", file=sys.stderr)
-    return 1 if record.failures else 0
+    return record.report()
 
 
 if __name__ == "__main__":

@@ -5,7 +5,6 @@
 
 import argparse
 import math
-import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -24,28 +23,15 @@ LEAVES    = ("trim_dac", "ota_in", "ota_fb", "ota_int", "cmfb", "comparator",
              "gm_servo", "vcm_buffer")
 PARENTS   = ("bpf_core", "bpf_section", "bias", "rathmo")
 SECTION   = "v(xdut.o1p,xdut.o1n)"
-LIBRARY   = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
-    "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 
 # ------------------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------------------
 
-def inverter():
-    text = LIBRARY.read_text()
-    start = text.index(".subckt sky130_fd_sc_hd__inv_1 ")
-    return text[start:text.index(".ends", start) + len(".ends")]
-
-
 def includes(cells):
     names = [name for name in LEAVES if (cells / f"{name}.spice").exists()] + list(PARENTS)
     return "".join(f".include {cells / name}.spice\n" for name in names)
-
-
-def bits(code, prefix, vdd):
-    return "".join(f"V{prefix}{i} {prefix}{i} 0 {vdd if code >> i & 1 else 0}\n"
-                   for i in range(5))
 
 
 def deck(cells, process, temp, vdd, f_code, g_code, mismatch, seed, nodeset=""):
@@ -53,7 +39,7 @@ def deck(cells, process, temp, vdd, f_code, g_code, mismatch, seed, nodeset=""):
                         mismatch=mismatch, seed=seed)
     return f"""section drift at {process} {temp} C {vdd} V
 {head}{includes(cells)}
-{inverter()}
+{spice.standard_cell("sky130_fd_sc_hd__inv_1")}
 
 * supplies and reference
 Vdd   vdd 0 {vdd}
@@ -63,7 +49,7 @@ Biref aux iref i={{10n*(temper+273.15)/300.15}}
 Vsig sig 0 dc 0 ac 1
 {spice.application_network(0)}
 * trim code
-{bits(f_code, "f", vdd)}{bits(g_code, "g", vdd)}
+{spice.trim_pins(f_code, "f", vdd)}{spice.trim_pins(g_code, "g", vdd)}
 Xdut inp inn thp thn iref f0 f1 f2 f3 f4 g0 g1 g2 g3 g4 sense vcm vdd 0 rathmo
 Xload sense 0 0 vdd vdd senseb sky130_fd_sc_hd__inv_1
 .option gmin=1e-15
