@@ -9,11 +9,12 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GDS     := build/gds/bpf_section.gds
 BENCH   ?= ac
 CORNER  ?= tt
+JOBS    ?= 2
 
 # signoff runs the command benches with python3, which must be the venv's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv test pytest signoff sim gds png demo gmid blocks crossings clean
+.PHONY: all venv test pytest signoff sim gds png demo gmid blocks crossings trimproof clean
 
 all: test
 
@@ -75,6 +76,9 @@ blocks: venv
 
 crossings: venv
 	$(PYTHON) benches/crossings.py
+
+trimproof: venv
+	$(PYTHON) benches/trimproof.py --jobs $(JOBS)
 
 clean:
 	rm -rf build spec

@@ -358,8 +358,15 @@ def vcm_buffer(env):
     print(f"err_max_mv = {max(abs(source_mv), abs(sink_mv)):.4g}")
 
 
+def proof(env):
+    """One sample of the trim proof: band and threshold at the trimmed code."""
+    ac(env)
+    threshold(env)
+
+
 BENCHES = {"ac": ac, "detect": detect, "thd": thd, "noise": noise,
-           "threshold": threshold, "supply": supply, "vcm_buffer": vcm_buffer}
+           "threshold": threshold, "supply": supply, "vcm_buffer": vcm_buffer,
+           "proof": proof}
 
 
 if __name__ == "__main__":

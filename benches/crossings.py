@@ -3,7 +3,6 @@
 # ------------------------------------------------------------------------------
 
 import argparse
-import os
 import subprocess
 import sys
 import tomllib
@@ -21,7 +20,7 @@ FOLDER  = ROOT / "build" / "crossings"
 
 # Command benches run through the same environment as sign-off, and the block
 # benches that take a corner of their own
-COMMANDS = ("ac", "cmfb")
+COMMANDS = ("ac", "cmfb", "vcm_buffer")
 BLOCKS   = {"comparator_trip": ["benches/blocks/comparator_trip.py", "--seeds", "0"]}
 
 
@@ -83,23 +82,9 @@ def run_deck(case, bench, deck, files):
 
 
 def run_script(case, bench, arguments, files):
-    folder = FOLDER / case / bench
-    folder.mkdir(parents=True, exist_ok=True)
     settings = spice.corner_settings(case)
-    header = folder / "header.spice"
-    netlist = folder / "cells.spice"
-    header.write_text(spice.corner_header(case))
-    netlist.write_text(netlist_text(files))
-    environment = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist),
-                       SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(settings["vdd"]),
-                       SIGNOFF_TEMP=str(settings["temp"]), SIGNOFF_CORNER=case)
-    result = subprocess.run([sys.executable] + arguments, cwd=ROOT,
-                            env=environment, capture_output=True, text=True)
-    (folder / "command.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise spice.SimulationError(f"{' '.join(arguments)} exited with {result.returncode}: "
-                                    f"see {folder / 'command.log'}")
-    return spice.figures(result.stdout)
+    return spice.run_command(arguments, FOLDER / case / bench, spice.corner_header(case),
+                             netlist_text(files), settings["temp"], settings["vdd"], case)
 
 
 def run(job):

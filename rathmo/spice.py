@@ -221,6 +221,26 @@ def figures(text):
     return found
 
 
+def run_command(arguments, folder, header_text, netlist_text, temp, vdd, corner):
+    """A command bench in the environment that sign-off gives it; its printed figures."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    netlist = folder / "cells.spice"
+    header.write_text(header_text)
+    netlist.write_text(netlist_text)
+    environment = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist),
+                       SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(vdd), SIGNOFF_TEMP=str(temp),
+                       SIGNOFF_CORNER=corner)
+    result = subprocess.run([sys.executable] + list(arguments), cwd=ROOT, env=environment,
+                            capture_output=True, text=True)
+    (folder / "command.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise SimulationError(f"{' '.join(arguments)} exited with {result.returncode}: "
+                              f"see {folder / 'command.log'}")
+    return figures(result.stdout)
+
+
 # ------------------------------------------------------------------------------
 # Block bench jobs
 # ------------------------------------------------------------------------------
