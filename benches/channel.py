@@ -18,6 +18,7 @@ PARENTS   = ["bias", "rathmo"]
 TRIM_TEMP = 27
 TRIM_VDD  = 1.8
 OUTPUT    = "v(xdut.o3p,xdut.o3n)"
+PINS      = "v(tp,tn)"
 DRAW_NODE = "v(xdut.xs1.intp,xdut.xs1.intn)"
 SINE_HZ   = 118.0
 THD_HZ    = 120.0
@@ -53,11 +54,12 @@ def header(env, temp, vdd):
 # Circuit
 # ------------------------------------------------------------------------------
 
-def circuit(env, vdd, f_code, g_code, signal, vdiff=0.0):
+def circuit(env, vdd, f_code, g_code, signal, vdiff=0.0, ten=False):
     """The channel between its bench parts.
 
     Every run of a sample uses this text with the same element order, so the
-    mismatch draw of the trim run and of the measurement run is the same.
+    mismatch draw of the trim run and of the measurement run is the same. The
+    tester load stays on the test pins in every run, and only ten changes.
     """
     cells = Path(env["SIGNOFF_NETLIST"]).read_text()
     parents = "".join((ROOT / "cells" / f"{name}.spice").read_text() for name in PARENTS)
@@ -74,18 +76,26 @@ Biref aux iref i={{10n*(temper+273.15)/300.15}}
 {spice.application_network(vdiff)}
 * trim code
 {spice.trim_pins(f_code, "f", vdd)}{spice.trim_pins(g_code, "g", vdd)}
-Xdut inp inn thp thn iref f0 f1 f2 f3 f4 g0 g1 g2 g3 g4 sense vcm vdd 0 rathmo
+Xdut inp inn thp thn iref f0 f1 f2 f3 f4 g0 g1 g2 g3 g4 ten tp tn sense vcm vdd 0 rathmo
 Xload sense 0 0 vld vld senseb sky130_fd_sc_hd__inv_1
 
+* test pins and tester
+Vten ten 0 {vdd if ten else 0}
+{tester()}
 * signal
 {signal}
 .option gmin=1e-15
 """
 
 
-def deck(env, temp, vdd, f_code, g_code, signal, control, vdiff=0.0):
+def tester():
+    """10 MOhm in parallel with 30 pF from each test pin to ground."""
+    return "".join(f"Rt{pin} {pin} 0 10meg\nCt{pin} {pin} 0 30p\n" for pin in ("tp", "tn"))
+
+
+def deck(env, temp, vdd, f_code, g_code, signal, control, vdiff=0.0, ten=False):
     return (f"rathmo channel bench\n{header(env, temp, vdd)}"
-            f"{circuit(env, vdd, f_code, g_code, signal, vdiff)}"
+            f"{circuit(env, vdd, f_code, g_code, signal, vdiff, ten)}"
             f".control\nset num_threads=1\n{control}\n.endc\n.end\n")
 
 
@@ -105,32 +115,48 @@ def need(found, name, run):
 
 
 # ------------------------------------------------------------------------------
-# Trim at 27 C and 1.8 V
+# Trim at 27 C and 1.8 V through the test pins
 # ------------------------------------------------------------------------------
 
-TONES = f"""op
-let draw = {DRAW_NODE}
-echo "draw_check = $&draw"
-ac lin 1 {trim.TONE_LOW_HZ} {trim.TONE_LOW_HZ}
-let gain = mag({OUTPUT})
-echo "gain_100 = $&gain"
-ac lin 1 {trim.TONE_HIGH_HZ} {trim.TONE_HIGH_HZ}
-let gain = mag({OUTPUT})
-echo "gain_140 = $&gain"
-"""
+def tones(extra=""):
+    """Tone gains at the test pins and at S3's output, in one operating point."""
+    lines = ["op", extra]
+    for hz in (trim.TONE_LOW_HZ, trim.TONE_HIGH_HZ):
+        lines += [f"ac lin 1 {hz} {hz}",
+                  f"let gain = mag({PINS})", f'echo "gain_{hz:.0f} = $&gain"',
+                  f"let gain = mag({OUTPUT})", f'echo "node_gain_{hz:.0f} = $&gain"']
+    return "\n".join(lines) + "\n"
+
+
+def buffer_errors(found, run):
+    """Gain error in percent from S3's output to the test pins at each tone."""
+    errors = []
+    for hz in (trim.TONE_LOW_HZ, trim.TONE_HIGH_HZ):
+        ratio = need(found, f"gain_{hz:.0f}", run) / need(found, f"node_gain_{hz:.0f}", run)
+        errors.append((ratio - 1) * 100)
+    return errors
 
 
 def trimmed(env, vdiff=0.0):
+    """Codes from the tester tones at the test pins, with ten high."""
     start = trim.START_CODE
+    control = tones(f'let draw = {DRAW_NODE}\necho "draw_check = $&draw"')
     found, _ = simulate(env, "trim", deck(env, TRIM_TEMP, TRIM_VDD, start, start,
-                                          "Vsig sig 0 dc 0 ac 1", TONES, vdiff))
+                                          "Vsig sig 0 dc 0 ac 1", control, vdiff, ten=True))
     gain_low = need(found, "gain_100", "trim")
     gain_high = need(found, "gain_140", "trim")
     f_code, g_code = trim.codes(gain_low, gain_high)
+    f_node, g_node = trim.codes(need(found, "node_gain_100", "trim"),
+                                need(found, "node_gain_140", "trim"))
+    error_low, error_high = buffer_errors(found, "trim")
     print(f"trim_gain_100 = {gain_low:.6g}")
     print(f"trim_gain_140 = {gain_high:.6g}")
+    print(f"trim_buffer_err_100_pct = {error_low:.4g}")
+    print(f"trim_buffer_err_140_pct = {error_high:.4g}")
     print(f"f_code = {f_code}")
     print(f"g_code = {g_code}")
+    print(f"f_code_node = {f_node}")
+    print(f"g_code_node = {g_node}")
     print(f"code_margin = {min(f_code, g_code, trim.CODES[-1] - f_code, trim.CODES[-1] - g_code)}")
     print(f"draw_trim_v = {need(found, 'draw_check', 'trim'):.9g}")
     return f_code, g_code
@@ -358,8 +384,92 @@ def vcm_buffer(env):
     print(f"err_max_mv = {max(abs(source_mv), abs(sink_mv)):.4g}")
 
 
+# ------------------------------------------------------------------------------
+# Test buffer
+# ------------------------------------------------------------------------------
+
+def buffer_gain(env):
+    """Gain from S3's output to the loaded test pins with ten high, F = G = 16."""
+    temp, vdd = corner(env)
+    levels = """let offset = 1e3*(v(tp) - v(xdut.o3p))
+echo "offset_p_mv = $&offset"
+let offset = 1e3*(v(tn) - v(xdut.o3n))
+echo "offset_n_mv = $&offset"
+"""
+    found, _ = simulate(env, "buffer_gain", deck(env, temp, vdd, PIN_CODE, PIN_CODE,
+                                                 "Vsig sig 0 dc 0 ac 1", tones(levels),
+                                                 ten=True))
+    error_low, error_high = buffer_errors(found, "buffer_gain")
+    print(f"err_100_pct = {error_low:.4g}")
+    print(f"err_140_pct = {error_high:.4g}")
+    print(f"err_max_pct = {max(abs(error_low), abs(error_high)):.4g}")
+    for side in "pn":
+        print(f"offset_{side}_mv = {need(found, f'offset_{side}_mv', 'buffer_gain'):.4g}")
+
+
+def buffer_current(env):
+    """Supply current of the buffer and its bias copy, with and without ten.
+
+    The buffer runs from its own supply source and takes its bias through an
+    ammeter from the bias block, which runs with its servo as in the channel.
+    S3's output is a source at vcm, and the tester stays on the pins.
+    """
+    temp, vdd = corner(env)
+    cells = Path(env["SIGNOFF_NETLIST"]).read_text()
+    bias = (ROOT / "cells" / "bias.spice").read_text()
+    circuit_text = f"""{cells}
+{bias}
+* supplies and reference
+Vdd  vdd  0 {vdd}
+Vtb  vdd  vtb 0
+Vref aux  0 {vdd}
+Biref aux iref i={{10n*(temper+273.15)/300.15}}
+
+* bias at mid codes
+{spice.trim_pins(PIN_CODE, "f", vdd)}{spice.trim_pins(PIN_CODE, "g", vdd)}
+Xbias iref f0 f1 f2 f3 f4 g0 g1 g2 g3 g4 ibf1 ibf2 ibf3 ibg1 ibg2 ibg3 ibw1 ibw2 ibw3
++ ibc ibt ifs pw ibwr vcm vdd 0 bias
+Xservo ifs pw ibwr vcm vdd 0 gm_servo
+
+* buffer on S3's output level
+Vop  o3p  vcm 0
+Von  o3n  vcm 0
+Vibt ibt  ib  0
+Vten ten  0   {vdd}
+Xtbuf o3p o3n tp tn ten ib vtb 0 test_buffer
+{tester()}
+.option gmin=1e-15
+"""
+    control = """op
+let on_na = 1e9*(i(vtb) + i(vibt) - i(vten))
+echo "on_na = $&on_na"
+alter vten dc=0
+op
+let input_pa = 1e12*(abs(i(vop)) + abs(i(von)))
+echo "input_pa = $&input_pa"
+tran 50u 30m 0 100u
+meas tran supply_avg avg i(vtb) from=20m to=30m
+meas tran bias_avg avg i(vibt) from=20m to=30m
+meas tran enable_avg avg i(vten) from=20m to=30m
+let off_na = 1e9*(supply_avg + bias_avg - enable_avg)
+echo "off_na = $&off_na"
+"""
+    text = (f"rathmo test buffer current\n{header(env, temp, vdd)}{circuit_text}"
+            f".control\nset num_threads=1\n{control}.endc\n.end\n")
+    found, _ = simulate(env, "buffer_current", text)
+    print(f"on_na = {need(found, 'on_na', 'buffer_current'):.4g}")
+    print(f"input_pa = {need(found, 'input_pa', 'buffer_current'):.4g}")
+    print(f"off_na = {need(found, 'off_na', 'buffer_current'):.4g}")
+
+
+def test_buffer(env):
+    buffer_gain(env)
+    buffer_current(env)
+
+
 BENCHES = {"ac": ac, "detect": detect, "thd": thd, "noise": noise,
-           "threshold": threshold, "supply": supply, "vcm_buffer": vcm_buffer}
+           "threshold": threshold, "supply": supply, "vcm_buffer": vcm_buffer,
+           "test_buffer": test_buffer}
 
 
 if __name__ == "__main__":

@@ -29,7 +29,7 @@ Vg4 g4 0 {vdd}
 
 * bias and servo, loop open between them
 Xbias iref f0 f1 f2 f3 f4 g0 g1 g2 g3 g4 ibf1 ibf2 ibf3 ibg1 ibg2 ibg3 ibw1 ibw2 ibw3
-+ ibc ifs pw ibwr vcm vdd 0 bias
++ ibc ibt ifs pw ibwr vcm vdd 0 bias
 Xservo ifs pw iwr vcm vdd 0 gm_servo
 Lbr  ibwr iwr 1e18
 Vret ibwr ret 0

@@ -34,7 +34,7 @@ Bg3 g3 0 v=0
 Bg4 g4 0 v=v(vdd)
 .param fbit0=0 fbit1=0 fbit2=0 fbit3=0 fbit4=0
 
-Xdut inp inn thp thn iref f0 f1 f2 f3 f4 g0 g1 g2 g3 g4 sense vcm vdd 0 rathmo
+Xdut inp inn thp thn iref f0 f1 f2 f3 f4 g0 g1 g2 g3 g4 0 tp tn sense vcm vdd 0 rathmo
 Xload sense 0 0 vdd vdd senseb sky130_fd_sc_hd__inv_1
 
 .option gmin=1e-15

@@ -3,7 +3,7 @@
 * ------------------------------------------------------------------------------
 
 .subckt bias iref f0 f1 f2 f3 f4 g0 g1 g2 g3 g4 ibf1 ibf2 ibf3 ibg1 ibg2 ibg3
-+ ibw1 ibw2 ibw3 ibc ifs pw ibwr vcm vdd vss
++ ibw1 ibw2 ibw3 ibc ibt ifs pw ibwr vcm vdd vss
 
 * ------------------------------------------------------------------------------
 * Iref mirror
@@ -153,7 +153,7 @@ XMPWR_2    mpwr_3    pw     mpwr_2    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20 
 XMPWR_3    ibwr      pw     mpwr_3    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
 
 * ------------------------------------------------------------------------------
-* Comparator bias
+* Comparator and test buffer bias
 * ------------------------------------------------------------------------------
 
 XMPR_0     mpr_1     pr     vdd       vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58 $ Iref/2
@@ -170,6 +170,13 @@ XMPC2_0    mpc2_1    pr     vdd       vdd  sky130_fd_pr__pfet_01v8 W=2     L=20 
 XMPC2_1    mpc2_2    pr     mpc2_1    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMPC2_2    mpc2_3    pr     mpc2_2    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMPC2_3    ibc       pr     mpc2_3    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+
+* The test buffer gates this copy at its own diode, so with ten low its drain
+* rests at vdd and it carries nothing.
+XMPT_0     mpt_1     pr     vdd       vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58 $ Iref/2 to the test buffer
+XMPT_1     mpt_2     pr     mpt_1     vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPT_2     mpt_3     pr     mpt_2     vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPT_3     ibt       pr     mpt_3     vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
 
 * ------------------------------------------------------------------------------
 * DAC units, vcm and vcas

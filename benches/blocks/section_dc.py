@@ -19,7 +19,8 @@ from rathmo import spice  # noqa: E402
 
 CORNERS         = ("tt", "slow_cold", "fast_hot")
 CELLS           = ["ota_in", "ota_int", "ota_fb", "cmfb", "trim_dac", "comparator",
-                   "bpf_core", "bpf_section", "bias", "rathmo"]
+                   "gm_servo", "vcm_buffer", "test_buffer", "bpf_core", "bpf_section",
+                   "bias", "rathmo"]
 F_CODE          = 16
 G_CODE          = 16
 THRESHOLD       = 0.2       # V, thp - thn
@@ -121,7 +122,7 @@ Rln   sn   inn {LEAD:g}
 
 * fixed code
 {spice.trim_pins(F_CODE, "f", vdd)}{spice.trim_pins(G_CODE, "g", vdd)}
-Xdut  inp inn thp thn iref f0 f1 f2 f3 f4 g0 g1 g2 g3 g4 sense vcm vdd 0 rathmo
+Xdut  inp inn thp thn iref f0 f1 f2 f3 f4 g0 g1 g2 g3 g4 0 tp tn sense vcm vdd 0 rathmo
 Xload sense 0 0 vld vld senseb sky130_fd_sc_hd__inv_1
 
 .control

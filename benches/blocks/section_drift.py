@@ -20,7 +20,7 @@ TEMPS     = (0, 27, 70)
 VDDS      = (1.6, 1.8, 2.0)
 RESCAP    = {"tt": "typical", "ss": "high", "ff": "low"}
 LEAVES    = ("trim_dac", "ota_in", "ota_fb", "ota_int", "cmfb", "comparator",
-             "gm_servo", "vcm_buffer")
+             "gm_servo", "vcm_buffer", "test_buffer")
 PARENTS   = ("bpf_core", "bpf_section", "bias", "rathmo")
 SECTION   = "v(xdut.o1p,xdut.o1n)"
 
@@ -50,7 +50,7 @@ Vsig sig 0 dc 0 ac 1
 {spice.application_network(0)}
 * trim code
 {spice.trim_pins(f_code, "f", vdd)}{spice.trim_pins(g_code, "g", vdd)}
-Xdut inp inn thp thn iref f0 f1 f2 f3 f4 g0 g1 g2 g3 g4 sense vcm vdd 0 rathmo
+Xdut inp inn thp thn iref f0 f1 f2 f3 f4 g0 g1 g2 g3 g4 0 tp tn sense vcm vdd 0 rathmo
 Xload sense 0 0 vdd vdd senseb sky130_fd_sc_hd__inv_1
 .option gmin=1e-15
 {nodeset}
