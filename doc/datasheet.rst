@@ -40,6 +40,13 @@ The pins of the top cell ``rathmo`` are listed below.
    * - g0 to g4
      - input
      - Gain trim code G, g0 the LSB
+   * - ten
+     - input
+     - Test buffer enable, high during the production trim and low in use
+   * - tp, tn
+     - output
+     - S3's output through two followers for a tester of 10 MOhm and 30 pF a
+       pin, floating while ten is low
    * - sense
      - output
      - High while the filter output exceeds the threshold
@@ -82,11 +89,11 @@ supply and temperature. The currents follow the laws below.
      - 1.5% of midband gain
 
 With the part at F = G = 16, small tones at 100 Hz and 140 Hz are applied and
-the differential gain of the filter is measured at each. ``rathmo.trim``
+the differential gain of the filter is measured at each between ``tp`` and
+``tn``, with ``ten`` high and each pin loaded by the tester. ``rathmo.trim``
 estimates f0 from the ratio of the two gains and the midband gain from their
-geometric mean, both through the nominal response, and returns the codes. The
-top level has no test output yet, so the benches read the filter output at the
-internal node of S3 (pending ``test_output``).
+geometric mean, both through the nominal response, and returns the codes.
+``ten`` is low in use, where the test buffer draws under 1 nA.
 
 5. Blocks
 =========
@@ -119,6 +126,9 @@ The blocks of the channel are listed below with their role.
    * - comparator
      - Two pairs comparing inp with thp and inn with thn, falling-side
        hysteresis of about 16 mV, current-starved output buffer
+   * - test_buffer
+     - Two two-stage op-amp followers from S3's output to tp and tn, biased
+       by an Iref/2 copy from bias that ten gates at the buffer's own diode
 
 6. Verification
 ===============
@@ -126,8 +136,11 @@ The blocks of the channel are listed below with their role.
 Every row is run by ``signoff run signoff/rathmo.toml`` on the schematic at
 tt, slow_cold and fast_hot. The command benches in ``benches/channel.py`` run
 the trim at 27 C and 1.8 V on the corner's process and mismatch draw, then
-measure at the corner with the codes held. The trim run and the measurement
-run use the same netlist text in the same order, so they see the same draw.
+measure at the corner with the codes held. The trim run reads the tones at
+``tp`` and ``tn`` with ``ten`` high and the tester load on both pins, and
+every measurement run has ``ten`` low. The trim run and the measurement run
+use the same netlist text in the same order, ``ten``'s level aside, so they
+see the same draw.
 Both print the DC voltage of S1's internal node at the start code
 (``draw_trim_v`` and ``draw_measure_v``). In the sign-off run that made the
 README's table, all 30 samples of the threshold row printed equal values in

@@ -507,6 +507,76 @@ With both, the thd_mismatch row holds on all ten samples, 0.26% to 0.43%
 section), and the channel's other figures at fast_hot are unchanged (ac bench,
 gain 696.12, F = 6, G = 17).
 
+1.23 Test buffer
+----------------
+
+``test_buffer`` brings S3's output to ``tp`` and ``tn`` for the production
+trim. Each pin has a two-stage op-amp follower: an NMOS pair at an Iref/2
+tail with a PMOS mirror load, a PMOS common-source output stage with an
+Iref/2 sink, and 3 pF of Miller capacitance. A PMOS source follower from
+0.9 V has no headroom at 1.6 V, and an NMOS follower with its bulk at vss has
+a gain of about 1/n, so neither was used. The bias is a copy of the
+comparator's Iref/2 diode in ``bias`` (``ibt``). ``ten`` drives an NMOS switch
+between that copy and the buffer's own diode, and two PMOS pull-ups on the
+output gates. With ``ten`` low the copy rests with its drain at vdd, both
+outputs float, and S3 sees 26 fF of gate on each side. No inverter is needed.
+
+Two sizes of the first cut failed on the buffer alone with ideal bias (own
+run). A 10 nA tail with 1 pF of Miller capacitance peaked 5 dB at 11 kHz
+into the 30 pF of the tester, because the output pole (gm over 30 pF) sits
+near 10 kHz. The Iref/2 tail with 3 pF gives a closed-loop edge of 4.6 kHz
+to 4.9 kHz without peaking. An output device of W = 4 um, L = 1 um ran at
+a VSG of 0.98 V at slow_cold with 0.95 V in, near strong inversion, and the
+gain error at 140 Hz rose to 0.15%. At W = 16 um it reads 0.08%.
+
+The figures below come from ``signoff sim signoff/rathmo.toml test_buffer
+--corner X`` (schematic buffer, extracted section). The gain is read in the
+channel at F = G = 16 with ``ten`` high and 10 MOhm and 30 pF on each pin, as
+the ratio of the pin gain to S3's output gain. The current is read on the
+bias, servo and buffer alone, with the buffer on its own supply source and
+its bias copy through an ammeter, and the tester still on the pins.
+
+=============================== ========== ============ ============ ===========
+Figure                          tt         slow_cold    fast_hot     Limit
+=============================== ========== ============ ============ ===========
+Gain error at 100 Hz (%)        -0.045     -0.063       -0.037
+Gain error at 140 Hz (%)        -0.053     -0.081       -0.037       0.2
+Offset, pin less S3 (mV)        -0.15      -0.21        -0.09
+Current with ten high (nA)      192.0      194.5        185.4
+Current with ten low (nA)       0.0014     0.0009       0.0090       1
+=============================== ========== ============ ============ ===========
+
+With ``ten`` high, about 160 nA of the current goes into the two 10 MOhm
+loads. With ``ten`` low the input sources see 0.017 pA, which is the
+solver's 1e14 Ohm shunts on the two nodes.
+
+Every trimmed bench now trims through the pins, and its measurement runs
+have ``ten`` low. The ac bench (``signoff sim signoff/rathmo.toml ac
+--corner X``) trims to the same codes as before and as the gains at S3's
+output in the same trim run give (``f_code_node``, ``g_code_node``). The
+buffer's error in the trim run is 0.04% to 0.07%, against a gain step of
+2.2%. On two THD mismatch samples at tt (``signoff sim signoff/rathmo.toml
+thd --corner tt --samples 2 -j 2``) the pins and S3's output give the same
+codes (F = 16 and 14, G = 18 and 19), the buffer's error is 0.027% to
+0.049%, and the THD is 0.27% and 0.31%. The draw check of the trim run and
+of the measurement run now agree within 0.2 uV instead of exactly, because
+``ten`` moves the operating point within the solver's tolerance.
+
+=========== ============ ============ ============ ============
+Corner      f_low (Hz)   f_high (Hz)  gain_mid     F, G
+=========== ============ ============ ============ ============
+tt          70.53        201.2        699.54       15, 17
+slow_cold   68.25        196.7        691.15       25, 18
+fast_hot    70.46        198.8        696.09       6, 17
+=========== ============ ============ ============ ============
+
+Before the buffer the same runs gave 70.54, 201.2 and 699.5 at tt, 68.26,
+196.7 and 691.1 at slow_cold and 70.47, 198.9 and 696.1 at fast_hot. The
+supply bench at tt reads 504.31 nA with ``ten`` low (``signoff sim
+signoff/rathmo.toml supply --corner tt``), against 504.3 nA before. The
+bias and the top level gained devices, so a mismatch seed now draws other
+values than before, and the samples of the mismatch rows are new draws.
+
 2. Open design problems
 =======================
 
@@ -517,7 +587,7 @@ The rows that are still open are listed, with their figures, in
 - The start-up deck with the servo and the vcm pin network did not finish
   within the 30 minutes that sign-off allows a run at tt (21.7 ms at
   slow_cold, 7.8 ms at fast_hot).
-- The Python model, the test buffer and the trim proof are not built yet.
+- The Python model and the trim proof are not built yet.
 
 3. Working range and offsets of the section
 ===========================================
