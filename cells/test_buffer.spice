@@ -19,8 +19,8 @@ XNB        nb        nb        vss       vss  sky130_fd_pr__nfet_01v8 W=2     L=
 * ------------------------------------------------------------------------------
 
 XNTP       tailp     nb        vss       vss  sky130_fd_pr__nfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58   $ Iref/2 tail, sets the bandwidth with XCCP
-XN1P       d1p       outp      tailp     vss  sky130_fd_pr__nfet_01v8 W=2     L=4   ad=0.58   as=0.58   pd=4.58   ps=4.58   $ 26 fF of gate on S3, gm/gds 200 at 2.5 nA
-XN2P       gp        inp       tailp     vss  sky130_fd_pr__nfet_01v8 W=2     L=4   ad=0.58   as=0.58   pd=4.58   ps=4.58   $ 26 fF of gate on S3, gm/gds 200 at 2.5 nA
+XN1P       d1p       outp      tailp     vss  sky130_fd_pr__nfet_01v8 W=2     L=4   ad=0.58   as=0.58   pd=4.58   ps=4.58   $ 12 fF on S3, gm/gds 200 at 2.5 nA
+XN2P       gp        inp       tailp     vss  sky130_fd_pr__nfet_01v8 W=2     L=4   ad=0.58   as=0.58   pd=4.58   ps=4.58   $ 12 fF on S3, gm/gds 200 at 2.5 nA
 XP1P       d1p       d1p       vdd       vdd  sky130_fd_pr__pfet_01v8 W=2     L=4   ad=0.58   as=0.58   pd=4.58   ps=4.58   $ load, L = 4 for first-stage gain
 XP2P       gp        d1p       vdd       vdd  sky130_fd_pr__pfet_01v8 W=2     L=4   ad=0.58   as=0.58   pd=4.58   ps=4.58   $ load, L = 4 for first-stage gain
 XPUP       gp        en        vdd       vdd  sky130_fd_pr__pfet_01v8 W=1     L=1   ad=0.29   as=0.29   pd=2.58   ps=2.58   $ output off with en low

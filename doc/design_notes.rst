@@ -519,7 +519,8 @@ a gain of about 1/n, so neither was used. The bias is a copy of the
 comparator's Iref/2 diode in ``bias`` (``ibt``). ``ten`` drives an NMOS switch
 between that copy and the buffer's own diode, and two PMOS pull-ups on the
 output gates. With ``ten`` low the copy rests with its drain at vdd, both
-outputs float, and S3 sees 26 fF of gate on each side. No inverter is needed.
+outputs float, and S3 sees about 12 fF on each side (own run at 100 Hz, the
+same with ``ten`` high or low). No inverter is needed.
 
 Two sizes of the first cut failed on the buffer alone with ideal bias (own
 run). A 10 nA tail with 1 pF of Miller capacitance peaked 5 dB at 11 kHz
