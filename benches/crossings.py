@@ -20,7 +20,7 @@ FOLDER  = ROOT / "build" / "crossings"
 
 # Command benches run through the same environment as sign-off, and the block
 # benches that take a corner of their own
-COMMANDS = ("ac", "cmfb", "vcm_buffer")
+COMMANDS = ("ac", "cmfb", "vcm_buffer", "test_buffer")
 BLOCKS   = {"comparator_trip": ["benches/blocks/comparator_trip.py", "--seeds", "0"]}
 
 

@@ -13,7 +13,7 @@ from rathmo import spice  # noqa: E402
 
 CORNERS = ("tt", "slow_cold", "fast_hot")
 CODES = (0, 16, 31)
-OUTPUTS = ("ibf1", "ibf2", "ibf3", "ibg1", "ibg2", "ibg3", "ibc")
+OUTPUTS = ("ibf1", "ibf2", "ibf3", "ibg1", "ibg2", "ibg3", "ibw1", "ibw2", "ibw3", "ibc")
 LOAD = "sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58"
 RAMP_MS = 1
 STARTUP_MS = 60
@@ -40,7 +40,7 @@ def testbench(corner, title, ramp=False, **header):
     supply = f"pwl(0 0 {RAMP_MS}m {{vdd}})" if ramp else "{vdd}"
     lines = [title,
              spice.corner_header(corner, **header),
-             spice.cell_includes(["trim_dac", "bias"]),
+             spice.cell_includes(["trim_dac", "gm_servo", "vcm_buffer", "bias"]),
              ".option gmin=1e-15",
              "",
              f"Vdd vdd 0 {supply}",
@@ -54,8 +54,9 @@ def testbench(corner, title, ramp=False, **header):
         lines.append(f"Vm_{name} {name} load_{name} 0")
         lines.append(f"XL_{name} load_{name} load_{name} 0 0 {LOAD}")
     lines += ["",
-              "XDUT iref f0 f1 f2 f3 f4 g0 g1 g2 g3 g4 ibf1 ibf2 ibf3 ibg1 ibg2 ibg3 ibc"
-              " vcm vdd_bias 0 bias",
+              "XDUT iref f0 f1 f2 f3 f4 g0 g1 g2 g3 g4 ibf1 ibf2 ibf3 ibg1 ibg2 ibg3"
+              " ibw1 ibw2 ibw3 ibc ibt ifs pw ibwr vcm vdd_bias 0 bias",
+              "Xservo ifs pw ibwr vcm vdd_bias 0 gm_servo",
               "",
               ".control",
               "set num_threads=1"]
