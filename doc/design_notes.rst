@@ -507,6 +507,79 @@ With both, the thd_mismatch row holds on all ten samples, 0.26% to 0.43%
 section), and the channel's other figures at fast_hot are unchanged (ac bench,
 gain 696.12, F = 6, G = 17).
 
+1.23 Python model of the channel
+--------------------------------
+
+``rathmo/model.py`` holds the laws of the reference thesis (Low-power OTA-C
+filter applied to a cardiac activity detector): the degenerated pair's gm,
+linear range, noise and offset (section 2, equations 2.1, 2.7, 2.15 and 2.18),
+the well-driven pair with kappa_w = (n-1)/n, the biquad's K, w0 and Q
+(section 4.2), the cascade of three sections and the comparator. The model
+bench ``benches/model.py`` trims the channel at 27 C and 1.8 V, runs it at the
+corner at that code, and then holds every port and the internal pair of one
+extracted section at the channel's operating point, once for each section
+position. One node pair at a time is driven at 118 Hz, and the currents into
+the held pairs give gm1, gm2 and gm3 with their phase and the conductance left
+on each pair. The capacitances are the MIM units and extracted capacitors of
+the netlist, with the unit's value from the corner's model, plus what each
+pair shows beyond them in the same runs (0.3 pF to 0.55 pF of device
+capacitance). The same runs give the noise current of each held pair, the
+device currents and slope factors for equation 2.7, and the trim DAC currents
+into each section. The output offset of S3 is OTA2's input offset from
+equation 2.17 over its device groups with the kit's A_VT, and the comparator's
+comes from its two input pairs and load mirror.
+
+Two versions of the model failed before this one.
+
+- The thesis' K = gm1/gm4 with the measured transconductances gave a midband
+  gain of 1108.7, 1113.0 and 1085.7 at tt, slow_cold and fast_hot, about
+  4 dB high, because the output pair carries 2.3 nS to 3.0 nS beside gm4
+  (about 17% of gm4). Most of it is the drain conductance of the mirror
+  copies of OTA3 and OTA4 (W = 1 um, L = 20 um, 0.2 nS each) and of OTA1's
+  input devices. The device gds on one output node add up to 2.83 nS at tt,
+  against 2.72 nS from the admittance. OTA4's gm is taken equal to OTA2's,
+  whose inputs sit on the same pair, and the rest is g_out.
+- With the conductances but real transconductances the model read 681.2,
+  675.4 and 674.7 (-0.23, -0.20 and -0.27 dB), because gm2 and gm3 lag by
+  about 0.8 and 0.25 degrees at 118 Hz (inner poles near 8 kHz and 27 kHz).
+  That phase acts as negative damping on the output pair and raises each
+  section's peak by about 0.9%. Each transconductance now has one inner pole
+  fitted to its phase.
+
+The agreement with the transistors is listed below as model against
+transistors. The model figures and the transistors' gain and edges come from
+``signoff sim signoff/rathmo.toml model --corner X`` (extracted S1 to S3, the
+rest schematic). The transistors' noise and threshold figures are those of
+the clean-clone run of ``signoff run signoff/rathmo.toml`` at commit c7d3a0b,
+at the same codes.
+
+============================ ================ ================ ================
+Figure                       tt               slow_cold        fast_hot
+============================ ================ ================ ================
+Trimmed F, G                 15, 17           25, 18           6, 17
+Midband gain                 699.55, 699.55   691.16, 691.15   696.12, 696.12
+Model less transistors (dB)  +0.00003         +0.00009         +0.00002
+Lower edge (Hz)              70.80, 70.54     68.48, 68.26     70.76, 70.47
+Upper edge (Hz)              203.4, 201.2     198.6, 196.7     201.3, 198.9
+Input noise (uV rms)         22.45, 22.29     21.43, 21.29     24.09, 23.89
+Threshold sigma (%)          3.17, 3.87       3.22             3.15
+============================ ================ ================ ================
+
+The midband gain agrees by construction once each element is right, since
+the transconductances and their phases are taken at 118 Hz, near the peak.
+The row therefore checks that the lumped biquad with its measured elements
+stands for the extracted section, and not the weak-inversion laws. Those are
+printed beside it: equation 2.7 with the device's own n (about 1.22) gives
+gm1 10% to 15% high, and the well-driven law with kappa_w from the device
+(0.21) gives gm2 8% to 30% high, where the measured gm2 implies an effective
+kappa_w of 0.17 to 0.19. The edges lie 0.3% to 0.4% and 1.0% to 1.2% above
+the transistors', because the lumped model holds every element at its value
+at 118 Hz. The threshold sigma of the model (S3 output offset 6.0 mV,
+comparator 1.56 mV, the 2.14% gain step as a uniform error) leaves out
+the error of the trim estimate, which the 30 samples of the threshold row
+include. The DAC currents follow their laws within 0.9% (If/Iref 1.2233
+against 1.2205 at F = 15, Ig/If 0.9883 against 0.9875 at G = 17, tt).
+
 2. Open design problems
 =======================
 
@@ -517,7 +590,7 @@ The rows that are still open are listed, with their figures, in
 - The start-up deck with the servo and the vcm pin network did not finish
   within the 30 minutes that sign-off allows a run at tt (21.7 ms at
   slow_cold, 7.8 ms at fast_hot).
-- The Python model, the test buffer and the trim proof are not built yet.
+- The test buffer and the trim proof are not built yet.
 
 3. Working range and offsets of the section
 ===========================================
