@@ -13,7 +13,7 @@ CORNER  ?= tt
 # signoff runs the command benches with python3, which must be the venv's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv test pytest signoff sim gds png demo gmid blocks crossings clean
+.PHONY: all venv test pytest signoff sim gds png demo gmid blocks crossings detection clean
 
 all: test
 
@@ -75,6 +75,9 @@ blocks: venv
 
 crossings: venv
 	$(PYTHON) benches/crossings.py
+
+detection: venv
+	$(PYTHON) benches/detection.py
 
 clean:
 	rm -rf build spec

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import dataclasses
+import json
 import math
 import re
 import sys
@@ -553,6 +554,13 @@ def main():
         "offset_out3_mv": offset_out * 1e3, "offset_cmp_mv": offset_cmp * 1e3,
         "gain_step_pct": step * 100,
     })
+    # The detection run reads the model of this corner from its run folder
+    record = dict(corner=env.get("SIGNOFF_CORNER", ""), temp=temp, vdd=vdd, f_code=f_code,
+                  g_code=g_code, sections=[dataclasses.asdict(item) for item in sections],
+                  noise_hz=list(map(float, grid)),
+                  noise=[[list(map(float, density)) for density in pair] for pair in spectra])
+    (Path(env["SIGNOFF_DIR"]) / "model.json").write_text(json.dumps(record, indent=1))
+
     for name, value in figures.items():
         print(f"{name} = {value:.5g}")
     print(f"model_gain_mid = {predicted['gain_mid']:.5g}")

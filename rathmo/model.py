@@ -319,13 +319,17 @@ class Comparator:
         object.__setattr__(self, "hysteresis", not_negative(self.hysteresis, "hysteresis"))
 
     def sense(self, output):
-        """Output state over a record of the differential output."""
+        """Output state over a record of the differential output, starting low.
+
+        Each sample above the trip sets the state and each at or below the
+        release clears it; the samples between hold the last of these.
+        """
+        output = np.asarray(output, dtype=float)
         trip = self.threshold + self.offset
-        state, levels = False, []
-        for value in np.asarray(output, dtype=float):
-            state = value > trip if not state else value > trip - self.hysteresis
-            levels.append(state)
-        return np.array(levels)
+        events = np.where(output > trip, 1, np.where(output <= trip - self.hysteresis, 0, -1))
+        index = np.where(events >= 0, np.arange(len(output)), -1)
+        last = np.maximum.accumulate(index)
+        return np.where(last >= 0, events[np.maximum(last, 0)] == 1, False)
 
 
 def threshold_sigma(output_offset, comparator_offset, gain_step, threshold):

@@ -214,6 +214,15 @@ def test_comparator_trips_high_and_releases_low():
     assert levels.tolist() == [False, False, True, True, True, False]
 
 
+def test_comparator_hysteresis_rejects_chatter():
+    comparator = model.Comparator(threshold=0.2, hysteresis=0.015)
+    output = 0.2 + 0.01 * np.sin(np.linspace(0, 20 * np.pi, 400))
+    levels = comparator.sense(output)
+    assert np.count_nonzero(levels[1:] & ~levels[:-1]) == 1
+    plain = model.Comparator(threshold=0.2).sense(output)
+    assert np.array_equal(plain, output > 0.2)
+
+
 # ------------------------------------------------------------------------------
 # Loud failures
 # ------------------------------------------------------------------------------
