@@ -580,6 +580,21 @@ the error of the trim estimate, which the 30 samples of the threshold row
 include. The DAC currents follow their laws within 0.9% (If/Iref 1.2233
 against 1.2205 at F = 15, Ig/If 0.9883 against 0.9875 at G = 17, tt).
 
+Because the model is built from the sections alone, a load between sections
+is what the row catches. The planted fault ``output_pair_leak`` puts 1 GOhm
+between the wires from S2 to S3. The trim absorbs it (G = 22, midband gain
+692.2 at tt, inside the gain row), while the model reads 768.5, and the row
+misses by +0.91 dB (``signoff sim signoff/rathmo.toml model --corner tt`` with
+the patch applied).
+
+``make detection`` runs the model bench at each corner and adds seeded noise
+with the model's input-referred density to the test waveform. The result is
+``doc/detection.rst`` with its plot ``doc/detection.png``. At every corner no
+waveform at 0.5 times the nominal sensitivity and every one from 1.3 times up
+is detected, the positive waveform at 1.0 times is detected about half the
+time, and a noise record of 600 s with no signal gives no detection (output
+noise 14.8 mV to 16.8 mV rms against the 200 mV threshold).
+
 2. Open design problems
 =======================
 
