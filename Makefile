@@ -14,7 +14,7 @@ JOBS    ?= 2
 # signoff runs the command benches with python3, which must be the venv's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv test pytest signoff sim gds png demo gmid blocks crossings trimproof clean
+.PHONY: all venv test pytest signoff sim gds png demo gmid blocks crossings trimproof detection clean
 
 all: test
 
@@ -79,6 +79,9 @@ crossings: venv
 
 trimproof: venv
 	$(PYTHON) benches/trimproof.py --jobs $(JOBS)
+
+detection: venv
+	$(PYTHON) benches/detection.py
 
 clean:
 	rm -rf build spec
