@@ -270,6 +270,8 @@ def noise(env):
 let gain = mag({OUTPUT})
 wrdata noise_ac.txt gain
 noise v(xdut.o3p,xdut.o3n) vsig dec 20 1 1k
+setplot noise1
+wrdata noise_spectrum.txt onoise_spectrum
 setplot noise2
 echo "onoise_v = $&onoise_total"
 """
