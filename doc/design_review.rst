@@ -81,8 +81,9 @@ Severity is *blocking* where a row of the specification fails on some parts,
      - blocking (production)
      - A buffered differential test output of S3 with an enable pin that
        removes its current in normal use.
-     - not built yet, pending ``test_output``. Until then the benches trim on
-       the internal node.
+     - test_gain and test_off rows at every corner; every trimmed bench trims
+       through ``tp`` and ``tn`` with the tester load and ``ten`` high, and
+       measures with ``ten`` low (design notes 1.23)
    * - C2
      - The startup row passes when a common-mode loop ends stuck near a rail,
        because each node settles to its own final value.
