@@ -7,11 +7,29 @@ Rathmo sense channel datasheet
 
 Rathmo amplifies and band-limits the differential electrode signal of a
 ventricular lead and asserts ``sense`` while the filtered signal exceeds a
-200 mV threshold. Three equal OTA-C band-pass sections set a midband gain of
-705 between 70 Hz and 200 Hz. A bias block derives every transconductor
-current from a PTAT reference and applies a 5-bit f0 trim and a 5-bit gain
-trim. The measured figures are in section 1 of the README. The band-pass
-sections are simulated as the extracted layout of the drawn first section.
+200 mV threshold. Three equal OTA-C band-pass sections in weak inversion set
+a midband gain of 705 between 70 Hz and 200 Hz, and a continuous-time
+comparator with hysteresis follows them. A bias block derives every
+transconductor current from a PTAT reference current and applies a 5-bit f0
+trim and a 5-bit gain trim. A gm servo ties the transconductance of the
+well-driven feedback OTAs to that of a gate-driven replica of OTA1, so the
+gain holds over temperature and supply. A buffer drives ``vcm`` for the input
+bias network, and a test buffer brings S3's output to ``tp`` and ``tn`` for
+the production trim.
+
+.. code-block:: text
+
+    inp ──┐   ┌──────┐   ┌──────┐   ┌──────┐   ┌────────────┐
+          ├──►│  S1  ├──►│  S2  ├──►│  S3  ├─┬►│ comparator ├──► sense
+    inn ──┘   └──┬───┘   └──┬───┘   └──┬───┘ │ └─────┬──────┘
+                 │ ibf ibg ibw         │     │ thp thn┘ ibc
+                 │                     │     │ ┌─────────────┐
+                 │                     │     └►│ test_buffer ├──► tp, tn
+    iref ──►┌────┴─────────────────────┴──┐    └──────┬──────┘
+    f[4:0]─►│ bias: f0 and gain DACs,     │◄─ ibt ────┘   ten
+    g[4:0]─►│ mirrors, vcm reference      │◄─►┌──────────┐
+            └──────────┬──────────────────┘   │ gm_servo │
+                       └──► vcm_buffer ──► vcm└──────────┘
 
 2. Pins
 =======
@@ -52,27 +70,71 @@ The pins of the top cell ``rathmo`` are listed below.
      - High while the filter output exceeds the threshold
    * - vcm
      - output
-     - Common-mode reference, about 0.83 V at tt, for gates only
+     - Buffered common-mode reference, about 0.83 V at tt, for the input
+       bias network and the threshold
    * - vdd, vss
      - supply
      - 1.6 V to 2.0 V
 
-3. Operating conditions
-=======================
+3. Application network and operating conditions
+================================================
 
 The channel is specified from 1.6 V to 2.0 V and from 0 C to 70 C. The
-application biases ``inp`` and ``inn`` from vcm, with their common mode within
-100 mV of vcm and their DC difference within 5 mV. A larger DC difference
-reaches the internal node of S1 with a gain of about 9 and uses up the range
-of its OTA3. The benches model each lead with 1 kOhm and apply the 5 mV
-difference in the ac, thd and start-up runs. ``sense`` drives one
-sky130_fd_sc_hd__inv_1 input.
+electrodes are coupled off chip, and each input is returned to the ``vcm`` pin
+through 10 MOhm, so the input common mode sits on vcm. The threshold is a
+floating 200 mV differential source centred on vcm. The limits below hold for
+every figure of section 4, and the benches apply them as listed.
 
-4. Trim
+.. list-table::
+   :header-rows: 1
+   :widths: 40 25 35
+
+   * - Condition
+     - Limit
+     - Bench model
+   * - Input common mode from vcm
+     - within 100 mV
+     - 10 MOhm from each input to the vcm pin
+   * - DC difference between inp and inn
+     - within 5 mV
+     - 5 mV in the ac, thd and start-up runs
+   * - Source impedance of each lead
+     - 1 kOhm, 2 pF pad
+     - 1 kOhm in series, 2 pF to vss
+   * - Load on vcm
+     - gates and the 10 MOhm returns, at most 10 nA
+     - vcm_drive row at 10 nA each way
+   * - Load on sense
+     - one sky130_fd_sc_hd__inv_1
+     - one inverter
+   * - Tester load on tp and tn, ten high
+     - 10 MOhm and 30 pF a pin
+     - in every trim run
+
+A DC difference above 5 mV reaches the internal node of S1 with a gain of
+about 9 and uses up the range of its OTA3. ``ten`` must be low in use, where
+the test buffer draws under 1 nA and loads S3 with its gates alone.
+
+4. Electrical characteristics
+=============================
+
+.. include:: characteristics.rst
+
+The trimmed response at the three corners, the test waveform at tt and the
+output noise density come from the same run.
+
+.. image:: ac_response.png
+
+.. image:: detect_tt.png
+
+.. image:: noise.png
+
+5. Trim
 =======
 
 The part is trimmed once at 27 C and 1.8 V, and the codes are then held over
-supply and temperature. The currents follow the laws below.
+supply and temperature. The DAC currents follow the laws below, measured on
+the bias block (design notes 1.17).
 
 .. list-table::
    :header-rows: 1
@@ -82,20 +144,37 @@ supply and temperature. The currents follow the laws below.
      - Current
      - Step
    * - F = 0 to 31
-     - If = Iref (0.69 + 0.02 F)
-     - 2% of f0
+     - If = Iref (0.778 + 0.0295 F)
+     - 2.2% to 3.8% of f0
    * - G = 0 to 31
-     - Ig = If (0.922 + 0.005 G)
-     - 1.5% of midband gain
+     - Ig = If (0.8685 + 0.007 G)
+     - 2.2% of the midband gain
 
-With the part at F = G = 16, small tones at 100 Hz and 140 Hz are applied and
-the differential gain of the filter is measured at each between ``tp`` and
-``tn``, with ``ten`` high and each pin loaded by the tester. ``rathmo.trim``
+With the part at F = G = 16 and ``ten`` high, small tones at 100 Hz and
+140 Hz are applied, and the differential gain of the filter is read at each
+between ``tp`` and ``tn`` with the tester load on both pins. ``rathmo.trim``
 estimates f0 from the ratio of the two gains and the midband gain from their
 geometric mean, both through the nominal response, and returns the codes.
-``ten`` is low in use, where the test buffer draws under 1 nA.
+The tones sit where a Q error of 10% moves the trimmed gain by under 1%.
 
-5. Blocks
+TRIM_PROOF
+
+6. Detection under noise
+========================
+
+Transient simulation in ngspice carries no device noise, so the detection
+probability comes from the Python model (``rathmo/model.py``), whose
+parameters come from the model bench at each corner (``signoff sim
+signoff/rathmo.toml model --corner X``, S1 to S3 extracted). ``make
+detection`` adds seeded noise with the model's input-referred density to the
+test waveform and counts the detections over 400 pulses a point. At every
+corner no waveform at 0.5 times the nominal sensitivity is detected, every one
+from 1.3 times up is, and a noise record of 600 s without signal gives no
+detection. The full record is ``doc/detection.rst``.
+
+.. image:: detection.png
+
+7. Blocks
 =========
 
 The blocks of the channel are listed below with their role.
@@ -110,19 +189,28 @@ The blocks of the channel are listed below with their role.
      - OTA1, NMOS pair in weak inversion with two triode devices in parallel
        between the sources, k = 1.75, 6.8 nA a side
    * - ota_fb
-     - OTA2 to OTA4, PMOS pair driven on its n-wells with gates at vss, same
-       degeneration at k = 2.5, 3.4 nA a side, linear range about four times
+     - OTA3 (three in parallel) and OTA4, PMOS pair driven on its n-wells with
+       gates at vss, degeneration at k = 2.5, linear range about four times
        that of a gate-driven pair
+   * - ota_int
+     - OTA2, the integrator, as ota_fb with four times the mirror and load
+       area for offset
    * - cmfb
      - Common-mode detector of one node pair, sets the PMOS loads of every OTA
        on it
    * - bpf_core, bpf_section
-     - Biquad with gm2 = gm3 = gm4, C1 = 18.2 pF and C2 = 3.2 pF floating plus
-       3 pF to vss on each output, and its two common-mode loops
+     - Biquad of OTA1 to OTA4 with C1 of 132 + 132 and C2 of 8 + 8 floating
+       0.2 pF MIM units, 3 pF to vss on each output and internal node, and
+       its two common-mode loops
    * - trim_dac
      - Five binary-weighted switched branches, output carries the bits alone
    * - bias
      - Base mirrors, both DACs, cascoded distribution mirrors, vcm and start-up
+   * - gm_servo
+     - Well-driven replica of ota_fb against a gate-driven replica of OTA1 from
+       one divider on vcm; sets the ota_fb tails through ibw
+   * - vcm_buffer
+     - Class-AB follower that drives the vcm pin with at least 10 nA each way
    * - comparator
      - Two pairs comparing inp with thp and inn with thn, falling-side
        hysteresis of about 16 mV, current-starved output buffer
@@ -130,21 +218,37 @@ The blocks of the channel are listed below with their role.
      - Two two-stage op-amp followers from S3's output to tp and tn, biased
        by an Iref/2 copy from bias that ten gates at the buffer's own diode
 
-6. Verification
+8. Layout of S1
 ===============
 
-Every row is run by ``signoff run signoff/rathmo.toml`` on the schematic at
-tt, slow_cold and fast_hot. The command benches in ``benches/channel.py`` run
-the trim at 27 C and 1.8 V on the corner's process and mismatch draw, then
+The first section is drawn by ``layout/bpf_section.py`` from the kit's Magic
+device generators and measures 547.5 um by 451.8 um. OTA1's pair and
+degeneration devices are interdigitated in common centroid, each well-driven
+pair sits in two mirrored n-wells, C1 (132 + 132 units) and C2 (8 + 8 units)
+are common-centroid checkerboards of 0.2 pF MIM units inside dummy rings, and
+the mirrors are in common centroid. ``signoff run signoff/bpf_section.toml``
+checks it with Magic DRC, KLayout DRC and netgen LVS, and runs the
+common-mode loop margin on the extracted section. S2 and S3 use the same
+extracted netlist in every row of section 4.
+
+.. image:: layout_bpf_section.png
+
+9. Verification
+===============
+
+Every row is run by ``signoff run signoff/rathmo.toml`` at tt, slow_cold and
+fast_hot, with S1 to S3 as the extracted layout of the drawn section. The
+command benches in ``benches/channel.py`` run the trim at 27 C and 1.8 V on the corner's process and mismatch draw, then
 measure at the corner with the codes held. The trim run reads the tones at
 ``tp`` and ``tn`` with ``ten`` high and the tester load on both pins, and
 every measurement run has ``ten`` low. The trim run and the measurement run
 use the same netlist text in the same order, ``ten``'s level aside, so they
 see the same draw.
 Both print the DC voltage of S1's internal node at the start code
-(``draw_trim_v`` and ``draw_measure_v``). In the sign-off run that made the
-README's table, all 30 samples of the threshold row printed equal values in
-both runs, for example 15.6766 mV in sample 1 and -12.964 mV in sample 8.
+(``draw_trim_v`` and ``draw_measure_v``), which agree within 1 uV on every
+sample. Every operating point is found in two passes, first at the default
+gmin and then at 1e-15 S from the first pass's node voltages, and a run whose
+operating point falls back to a transient is refused (design notes 1.22).
 
 The threshold row finds the trip of a 118 Hz sine in transient. The amplitude
 steps in a coarse staircase from 0.75 to 1.35 times the small-signal estimate
@@ -156,3 +260,11 @@ following section) and the internal loop (of a section loaded by the
 comparator). The start-up deck ramps the supply in 1 ms at F = 0 and 31 and
 compares each node pair's common mode with the operating point of the same
 circuit.
+
+10. Known limitations
+====================
+
+The rows below are not met in the run of section 4 and stand in
+``signoff/pending`` with their figures and the attempts made.
+
+LIMITS

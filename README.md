@@ -11,6 +11,8 @@ Rathmo is a trimmed ventricular sense channel for an implantable pacemaker chip 
 | `iref` | input | Reference current into the pin, 10 nA x T / 300.15 K |
 | `f0` to `f4` | input | f0 trim code F, `f0` the LSB |
 | `g0` to `g4` | input | Gain trim code G, `g0` the LSB |
+| `ten` | input | Test buffer enable, high during the production trim, low in use |
+| `tp`, `tn` | output | S3's output through two followers, for a tester load of 10 MOhm and 30 pF a pin; floating while `ten` is low |
 | `sense` | output | High while a ventricular event is detected, drives one `sky130_fd_sc_hd__inv_1` |
 | `vcm` | output | Buffered common-mode reference for the input bias network |
 | `vdd`, `vss` | supply | 1.6 V to 2.0 V, ground |
@@ -19,17 +21,19 @@ Rathmo is a trimmed ventricular sense channel for an implantable pacemaker chip 
 
 ```
  inp ──┐   ┌──────┐   ┌──────┐   ┌──────┐   ┌────────────┐
-       ├──►│  S1  ├──►│  S2  ├──►│  S3  ├──►│ comparator ├──► sense
- inn ──┘   └──┬───┘   └──┬───┘   └──┬───┘   └─────┬──────┘
-              │ ibf ibg ibw         │      thp thn┘ ibc
- iref ──►┌────┴───────────────────────────┐   ┌──────────┐
- f[4:0]─►│ bias: f0 and gain trim DACs,   │◄─►│ gm_servo │
- g[4:0]─►│ mirrors, vcm reference         │   └──────────┘
-         └──────────┬─────────────────────┘
-                    └──► vcm_buffer ──► vcm
+       ├──►│  S1  ├──►│  S2  ├──►│  S3  ├─┬►│ comparator ├──► sense
+ inn ──┘   └──┬───┘   └──┬───┘   └──┬───┘ │ └─────┬──────┘
+              │ ibf ibg ibw         │     │ thp thn┘ ibc
+              │                     │     │ ┌─────────────┐
+              │                     │     └►│ test_buffer ├──► tp, tn
+ iref ──►┌────┴─────────────────────┴──┐    └──────┬──────┘
+ f[4:0]─►│ bias: f0 and gain DACs,     │◄─ ibt ────┘   ten
+ g[4:0]─►│ mirrors, vcm reference      │◄─►┌──────────┐
+         └──────────┬──────────────────┘   │ gm_servo │
+                    └──► vcm_buffer ──► vcm└──────────┘
 ```
 
-Each section holds OTA1 (`ota_in`), OTA2 (`ota_int`), OTA3 (three `ota_fb`), OTA4 (`ota_fb`), C1 and C2 as arrays of 0.2 pF MIM units, and a `cmfb` loop on each node pair. The servo compares a well-driven replica of `ota_fb` with a gate-driven replica of OTA1 and returns its result to every section through the `ibw` ports.
+Each section holds OTA1 (`ota_in`), OTA2 (`ota_int`), OTA3 (three `ota_fb`), OTA4 (`ota_fb`), C1 and C2 as arrays of 0.2 pF MIM units, and a `cmfb` loop on each node pair. The servo compares a well-driven replica of `ota_fb` with a gate-driven replica of OTA1 and returns its result to every section through the `ibw` ports. The test buffer is enabled only for the production trim, which reads S3's output at `tp` and `tn`.
 
 ## 1. Results
 
@@ -81,6 +85,8 @@ Other targets:
 | `make crossings` | The shortest bench of each block at the four range crossings, recorded in `doc/crossings.rst` |
 | `make gmid` | gm/ID tables of nfet_01v8 and pfet_01v8 into `build/gmid` and `doc/gmid.rst` |
 | `make blocks` | Design benches of the comparator and the bias block at every corner |
+| `make trimproof` | The production trim through the test pins on 30 fixed-seed samples at each corner, recorded in `doc/trimproof.rst` |
+| `make detection` | Detection probability and false detections of the Python model under seeded input noise, recorded in `doc/detection.rst` |
 
 ## 3. Layout
 
@@ -92,10 +98,10 @@ The first section is drawn by `layout/bpf_section.py` with gdstk from the kit's 
 
 | Path | Contents |
 |---|---|
-| `cells/` | One subcircuit a file: `ota_in`, `ota_int`, `ota_fb`, `cmfb`, `bpf_core`, `bpf_section`, `trim_dac`, `gm_servo`, `vcm_buffer`, `bias`, `comparator`, `rathmo` |
+| `cells/` | One subcircuit a file: `ota_in`, `ota_int`, `ota_fb`, `cmfb`, `bpf_core`, `bpf_section`, `trim_dac`, `gm_servo`, `vcm_buffer`, `bias`, `comparator`, `test_buffer`, `rathmo` |
 | `layout/` | The layout script of S1 and its picture renderer |
-| `benches/` | Sign-off benches: `channel.py` (ac, detect, thd, noise, threshold, supply, vcm_buffer), `section_loops.py`, `servo.sp`, `startup.sp`, `dac_leak.sp`; `crossings.py`; block design benches in `benches/blocks/` |
-| `rathmo/` | Python: nominal response, test waveform, trim procedure, measurements, gm/ID sweep, simulator helpers |
+| `benches/` | Sign-off benches: `channel.py` (ac, detect, thd, noise, threshold, supply, vcm_buffer, test_buffer), `model.py`, `section_loops.py`, `servo.sp`, `startup.sp`, `dac_leak.sp`; `crossings.py`, `trimproof.py`, `detection.py`, `characteristics.py`, `plots.py`; block design benches in `benches/blocks/` |
+| `rathmo/` | Python: the channel model, nominal response, test waveform, trim procedure, measurements, gm/ID sweep, simulator helpers |
 | `signoff/` | Sign-off configurations, the locked limits and the pending list |
 | `tests/` | Unit tests, and the planted faults in `tests/faults/` |
 | `doc/` | Datasheet, design notes, review findings, crossings, gm/ID tables, plots |
