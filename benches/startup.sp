@@ -38,6 +38,10 @@ Xdut inp inn thp thn iref f0 f1 f2 f3 f4 g0 g1 g2 g3 g4 sense vcm vdd 0 rathmo
 Xload sense 0 0 vdd vdd senseb sky130_fd_sc_hd__inv_1
 
 .option gmin=1e-15
+
+* Gear integration and the KLU solver keep the supply ramp below about 0.9 V
+* from stalling Newton at trapezoidal steps of 10 ns to 100 ns.
+.option method=gear klu
 .save v(vcm) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.o3p) v(xdut.o3n)
 + v(xdut.xs1.intp) v(xdut.xs1.intn) v(xdut.xs2.intp) v(xdut.xs2.intn)
 + v(xdut.xs3.intp) v(xdut.xs3.intn)
@@ -71,8 +75,8 @@ foreach code 0 31
     end
   end
 
-  * ramp from zero
-  tran 20u 100m 0 50u uic
+  * ramp from zero, watched 15 ms past the 50 ms limit
+  tran 20u 65m 0 50u uic
   let index = 1
   foreach pair $pairs
     set position = "$&index"
