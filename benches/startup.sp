@@ -42,7 +42,7 @@ Xload sense 0 0 vdd vdd senseb sky130_fd_sc_hd__inv_1
 * Gear integration and the KLU solver keep the supply ramp below about 0.9 V
 * from stalling Newton at trapezoidal steps of 10 ns to 100 ns.
 .option method=gear klu
-.save v(vcm) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.o3p) v(xdut.o3n)
+.save v(vcm) v(inp) v(inn) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.o3p) v(xdut.o3n)
 + v(xdut.xs1.intp) v(xdut.xs1.intn) v(xdut.xs2.intp) v(xdut.xs2.intn)
 + v(xdut.xs3.intp) v(xdut.xs3.intn)
 
@@ -65,6 +65,15 @@ foreach code 0 31
   * working state, held in a list variable because vectors stay in their plot
   op
   let vcmop = v(vcm)
+
+  * The inputs have no DC path but the 10 MOhm returns, so a DC solution
+  * holds their mean on vcm. A transient fallback of the operating point
+  * leaves them charging, and such a reference must not be used.
+  let residue = abs((v(inp)+v(inn))/2 - vcmop)
+  if residue > 1m
+    echo "operating point at F = $code is not a DC solution"
+    quit 1
+  end
   set refs = ( )
   foreach pair $pairs
     let level = (v({$pair}p)+v({$pair}n))/2

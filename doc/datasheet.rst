@@ -157,7 +157,53 @@ estimates f0 from the ratio of the two gains and the midband gain from their
 geometric mean, both through the nominal response, and returns the codes.
 The tones sit where a Q error of 10% moves the trimmed gain by under 1%.
 
-TRIM_PROOF
+The trim is proven by ``make trimproof`` on 30 fixed-seed mismatch samples at
+each corner, each trimmed through the test pins at 27 C and 1.8 V on the
+corner's process and measured at the corner. The yield of each row, from the
+record ``doc/trimproof.rst`` (commit a300fcf, schematic), is listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 12 12 12 12 12
+
+   * - Corner
+     - f_low
+     - f_high
+     - gain_mid
+     - threshold
+     - code distance
+     - int_dc
+     - threshold 3 sigma (%)
+   * - tt
+     - 30 of 30
+     - 30 of 30
+     - 30 of 30
+     - 30 of 30
+     - 29 of 30
+     - 30 of 30
+     - -10.6 to +8.9
+   * - slow_cold
+     - 30 of 30
+     - 30 of 30
+     - 28 of 30
+     - 30 of 30
+     - 29 of 30
+     - 30 of 30
+     - -10.9 to +12.1
+   * - fast_hot
+     - 27 of 30
+     - 27 of 30
+     - 26 of 30
+     - 27 of 30
+     - 6 of 30
+     - 27 of 30
+     - -6.5 to +13.0
+
+Three fast_hot samples found no operating point in that run and count as
+misses in every column. The trimmed F lies fewer than 4 codes from the low end
+of its DAC on most fast_hot samples, although each still reaches its f0.
+
+.. image:: trimproof.png
 
 6. Detection under noise
 ========================
@@ -267,4 +313,20 @@ circuit.
 The rows below are not met in the run of section 4 and stand in
 ``signoff/pending`` with their figures and the attempts made.
 
-LIMITS
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Row
+     - Status
+   * - Supply current
+     - About 504 nA at tt against 400 nA. Every section current follows If,
+       which f0 = gm/C fixes for the section's capacitance. Scaling the
+       capacitors and If by 0.638 met the current but moved the midband gain
+       at fast_hot to 627.1, through the servo's dependence on supply at the
+       lower current (design notes 1.19).
+   * - Supply current, stretch
+     - 250 nA, missed with the supply row.
+   * - Trim proof yield
+     - 28 of 90 samples miss a row, mostly the code distance at fast_hot
+       (design notes 1.26).

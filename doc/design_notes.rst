@@ -666,6 +666,45 @@ is detected, the positive waveform at 1.0 times is detected about half the
 time, and a noise record of 600 s with no signal gives no detection (output
 noise 14.8 mV to 16.8 mV rms against the 200 mV threshold).
 
+1.25 Start-up deck at tt
+------------------------
+
+The start-up deck did not finish within the 30 minutes a run may take at tt.
+Through the part of the supply ramp below about 0.9 V, where the channel is
+not yet biased, Newton failed again and again at trapezoidal steps of 30 ns to
+3 us. Gear integration with the KLU solver carries the ramp through that range,
+and the deck now watches 65 ms from the start of the 1 ms ramp, 15 ms past the
+50 ms limit, at F = 0 and 31. Its operating point must hold the inputs' mean
+within 1 mV of vcm, or the run fails, so a transient fallback never becomes a
+reference. At tt the deck reads a settling time of 15.8 ms, 0.002 mV between
+the end of the ramp and the operating point, and 10.2 mV from vcm at the
+operating point, in 11.7 minutes on a loaded machine (``signoff sim
+signoff/rathmo.toml startup --corner tt``, extracted section).
+
+1.26 Trim proof
+---------------
+
+``make trimproof`` trims 30 fixed-seed mismatch samples at each corner through
+the test pins at 27 C and 1.8 V and measures each at its corner. Its record is
+``doc/trimproof.rst``, made on commit a300fcf on the schematic. The band rows
+and the threshold hold on every sample at tt, the threshold's 3 sigma spans
+-10.6% to +8.9% at tt, -10.9% to +12.1% at slow_cold and -6.5% to +13.0% at
+fast_hot, and the following samples miss a row.
+
+- With mismatch the trimmed F falls about three codes below the nominal part's
+  at every corner (F = 11 to 13 at tt against 15). At fast_hot, where the
+  nominal part trims to F = 6, 24 of 30 samples land at F = 1 to 3, fewer
+  than 4 codes from the end, although each still reaches its f0. The f0 DAC
+  centre of section 1.17 was set on the nominal parts and must move up by
+  about three codes for the mismatch spread at ff.
+- The midband gain misses on three samples (753.6 and 664.2 at slow_cold,
+  662.0 at fast_hot). Seed 3 trims G to 2 or 3 at every corner.
+- Three fast_hot samples found no operating point in their trim run, because
+  the first pass at a gmin of 1e-12 S fell back to a transient. The first pass
+  now tries 1e-10 S and 1e-8 S before it gives up, and sample 8 then trims to
+  F = 3 and G = 12 and reads a midband gain of 680.56 at fast_hot (ac bench on
+  that sample alone). The record was not rerun.
+
 2. Open design problems
 =======================
 
@@ -673,10 +712,8 @@ The rows that are still open are listed, with their figures, in
 ``signoff/pending``. In short:
 
 - The supply current is about 500 nA at tt against 400 nA (section 1.19).
-- The start-up deck with the servo and the vcm pin network did not finish
-  within the 30 minutes that sign-off allows a run at tt (21.7 ms at
-  slow_cold, 7.8 ms at fast_hot).
-- The trim proof is not recorded yet.
+- The trim proof shows F too close to the DAC's low end on most mismatch
+  samples at fast_hot, and three gain misses over 90 samples (section 1.26).
 
 3. Working range and offsets of the section
 ===========================================

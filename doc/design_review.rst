@@ -145,7 +145,7 @@ Severity is *blocking* where a row of the specification fails on some parts,
        start-up path covers the replica offset.
      - trim_codes and trim_codes_mismatch rows (codes at least 4 from either
        end), servo_pm row; the replica's offset is 1.34 mV sigma over 40
-       seeds (design notes 1.13); the startup rows are still open
+       seeds (design notes 1.13); startup rows at every corner
    * - B2
      - The sections' copy chain sat outside the servo loop, so supply moved
        the tails of the sections and not the replica's.

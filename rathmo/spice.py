@@ -172,21 +172,28 @@ def run(deck_text, folder, name="run", timeout=1800):
 # ------------------------------------------------------------------------------
 
 # At the benches' gmin of 1e-15 S Newton often fails to reach the channel's
-# operating point from the kit's junction start values. At the default gmin it
+# operating point from the kit's junction start values. At a larger gmin it
 # converges, and its node voltages as .nodeset lines carry the run at 1e-15 S
-# to its own solution.
-NODESET_GMIN = "1e-12"
+# to its own solution. Some ff draws need more than the default gmin.
+NODESET_GMINS = ("1e-12", "1e-10", "1e-8")
 
 
 def operating_nodesets(deck_text, folder, name):
-    """Node voltages of the deck's circuit at the default gmin, as .nodeset lines."""
+    """Node voltages of the deck's circuit at the first gmin that converges, as .nodeset lines."""
     start = deck_text.index(".control")
-    probe = (deck_text[:start] + ".control\nset num_threads=1\nset filetype=ascii\n"
-             f"option gmin={NODESET_GMIN}\nop\nwrite {name}.raw\n.endc\n.end\n")
-    run(probe, folder, name)
-    values = read_raw(Path(folder) / f"{name}.raw")
-    return "".join(f".nodeset {vector}={value:.9g}\n" for vector, value in values.items()
-                   if vector.startswith("v(") and "#" not in vector)
+    failures = []
+    for gmin in NODESET_GMINS:
+        probe = (deck_text[:start] + ".control\nset num_threads=1\nset filetype=ascii\n"
+                 f"option gmin={gmin}\nop\nwrite {name}.raw\n.endc\n.end\n")
+        try:
+            run(probe, folder, name)
+        except SimulationError as error:
+            failures.append(f"gmin {gmin}: {error}")
+            continue
+        values = read_raw(Path(folder) / f"{name}.raw")
+        return "".join(f".nodeset {vector}={value:.9g}\n" for vector, value in values.items()
+                       if vector.startswith("v(") and "#" not in vector)
+    raise SimulationError("no operating point for the nodesets; " + "; ".join(failures))
 
 
 def with_nodesets(deck_text, folder, name):
