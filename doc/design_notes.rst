@@ -658,6 +658,16 @@ between the wires from S2 to S3. The trim absorbs it (G = 22, midband gain
 misses by +0.91 dB (``signoff sim signoff/rathmo.toml model --corner tt`` with
 the patch applied).
 
+A second planted fault, ``int_degeneration_width``, draws the degeneration
+devices of ``ota_int`` at W = 64 um instead of 6.4 um, which moves k, gm2, f0
+and Q of the model and of the transistors alike. At tt the trim absorbs it
+(F = 9, gain 704.2, edges 73.2 Hz and 180.4 Hz), and at fast_hot the f0 trim
+ends at F = 0 and the midband gain at 629.2, so the gain row misses
+(``signoff sim signoff/rathmo.toml ac --corner X`` with the patch applied).
+The same slip made first in ``ota_in`` (degeneration at half width) put the
+gain beyond the trim's reach, and a part that the trim refuses gives the
+gain row no value, which sign-off does not count as a catch.
+
 ``make detection`` runs the model bench at each corner and adds seeded noise
 with the model's input-referred density to the test waveform. The result is
 ``doc/detection.rst`` with its plot ``doc/detection.png``. At every corner no
