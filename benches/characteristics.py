@@ -81,7 +81,7 @@ def main():
              f"The figures below come from {arguments.name}, with S1 to S3 simulated as",
              "the extracted layout of the drawn section and the other blocks as schematic.",
              "Each part is trimmed at 27 C and 1.8 V through the test pins and measured at",
-             "the corner with the codes held. A status other than pass is explained in the",
+             "the corner with the codes held. A status other than met is explained in the",
              "known limitations.",
              "",
              ".. list-table::",
