@@ -70,14 +70,15 @@ demo: venv
 gmid: venv
 	$(PYTHON) -m rathmo.gmid
 
-blocks: venv
+blocks: venv gds
 	$(PYTHON) benches/blocks/comparator_trip.py
 	$(PYTHON) benches/blocks/bias_codes.py
+	$(PYTHON) benches/blocks/trim_law.py --jobs $(JOBS)
 
 crossings: venv
 	$(PYTHON) benches/crossings.py
 
-trimproof: venv
+trimproof: venv gds
 	$(PYTHON) benches/trimproof.py --jobs $(JOBS)
 
 detection: venv

@@ -17,6 +17,7 @@ from rathmo import spice  # noqa: E402
 CONFIG  = ROOT / "signoff" / "rathmo.toml"
 OUTPUT  = ROOT / "doc" / "crossings.rst"
 FOLDER  = ROOT / "build" / "crossings"
+DRAWN   = "bpf_section"
 
 # Command benches run through the same environment as sign-off, and the block
 # benches that take a corner of their own
@@ -70,6 +71,24 @@ def outside(rows, bench, name, value):
 
 def netlist_text(files):
     return "".join((ROOT / name).read_text() for name in files)
+
+
+def extracted_text(files):
+    """The netlist with the drawn section as Magic extracts it, as sign-off has it.
+
+    The extraction runs first (``signoff extract``, a few seconds, on the GDS
+    that ``make gds`` builds), and a failed extraction stops the run.
+    """
+    result = subprocess.run(["signoff", "extract", str(CONFIG.relative_to(ROOT)), DRAWN],
+                            cwd=ROOT, capture_output=True, text=True)
+    extracted = ROOT / "build" / "extracted" / f"{DRAWN}.spice"
+    if result.returncode != 0 or not extracted.is_file():
+        raise SystemExit(f"signoff extract {DRAWN} failed:\n{result.stdout}{result.stderr}")
+    schematic = f"cells/{DRAWN}.spice"
+    if schematic not in files:
+        raise SystemExit(f"{schematic} is not among the netlist's files")
+    return "".join((extracted if name == schematic else ROOT / name).read_text()
+                   for name in files)
 
 
 def run_deck(case, bench, deck, files):

@@ -511,9 +511,9 @@ def main():
     # trim laws against the DAC currents of S1
     iref = 10e-9 * (temp + model.KELVIN) / 300.15
     figures["if_iref"] = figures["s1_if_na"] * 1e-9 / iref
-    figures["if_iref_law"] = float(trim.f0_scale(f_code))
+    figures["if_iref_law"] = float(trim.f0_current(f_code))
     figures["ig_if"] = figures["s1_ig_na"] / figures["s1_if_na"]
-    figures["ig_if_law"] = float(trim.gain_scale(g_code)) ** (1 / response.SECTIONS)
+    figures["ig_if_law"] = float(trim.gain_current(g_code))
 
     # output offset of S3 from OTA2's device groups, comparator from its pairs
     third = {group: device_values(found, f"s3_{group}", len(found_groups[group]))

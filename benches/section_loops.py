@@ -13,7 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from rathmo import spice  # noqa: E402
+from rathmo import spice, trim  # noqa: E402
 
 SECTION = "bpf_section"
 F_CODES = (0, 31)
@@ -99,9 +99,10 @@ def bias(tag):
     0.34 If in every ota_fb tail, the current the fixed If copy gave them
     before the gm servo took over.
     """
-    return (f"Ibf{tag} vdd ibf{tag} {{iref*(0.778+0.0295*fcode)}}\n"
-            f"Ibg{tag} vdd ibg{tag} {{iref*(0.778+0.0295*fcode)*(0.8685+0.007*{G_CODE})}}\n"
-            f"Ibw{tag} vdd ibw{tag} {{0.085*iref*(0.778+0.0295*fcode)}}\n")
+    i_f = f"iref*({trim.F_BASE}+{trim.F_STEP}*fcode)"
+    return (f"Ibf{tag} vdd ibf{tag} {{{i_f}}}\n"
+            f"Ibg{tag} vdd ibg{tag} {{{i_f}*{float(trim.gain_current(G_CODE)):.6g}}}\n"
+            f"Ibw{tag} vdd ibw{tag} {{0.085*{i_f}}}\n")
 
 
 def deck(env, netlist, ports):

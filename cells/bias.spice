@@ -17,8 +17,8 @@
 * reference and the ratios do not move with supply.
 XMNR       zr        iref   vss       vss  sky130_fd_pr__nfet_01v8 W=28    L=8   ad=8.12   as=8.12   pd=56.58  ps=56.58 $ Iref, gm/ID 26
 XMCR       iref      vcas   zr        vss  sky130_fd_pr__nfet_01v8 W=40    L=2   ad=11.6   as=11.6   pd=80.58  ps=80.58 $ cascode, 0.5 nA per square
-XMNF       zf        iref   vss       vss  sky130_fd_pr__nfet_01v8 W=21.78 L=8   ad=6.316  as=6.316  pd=44.14  ps=44.14 $ 0.778 Iref, base of If
-XMCF       pf        vcas   zf        vss  sky130_fd_pr__nfet_01v8 W=33.7  L=2   ad=9.773  as=9.773  pd=67.98  ps=67.98
+XMNF       zf        iref   vss       vss  sky130_fd_pr__nfet_01v8 W=19.85 L=8   ad=5.757  as=5.757  pd=40.28  ps=40.28 $ 0.709 Iref, base of If
+XMCF       pf        vcas   zf        vss  sky130_fd_pr__nfet_01v8 W=30.7  L=2   ad=8.903  as=8.903  pd=61.98  ps=61.98
 XMNC       zc        iref   vss       vss  sky130_fd_pr__nfet_01v8 W=14    L=8   ad=4.06   as=4.06   pd=28.58  ps=28.58 $ Iref/2 for ibc
 XMCC       pr        vcas   zc        vss  sky130_fd_pr__nfet_01v8 W=20    L=2   ad=5.8    as=5.8    pd=40.58  ps=40.58
 XMNU       zu        iref   vss       vss  sky130_fd_pr__nfet_01v8 W=8.55  L=20  ad=2.48   as=2.48   pd=17.68  ps=17.68 $ 0.122 Iref, so the f0 DAC unit scales with its base
@@ -94,8 +94,8 @@ XMCDF      pf        vcas   df        vss  sky130_fd_pr__nfet_01v8 W=30.3  L=2  
 
 XMNN       zn        nf     vss       vss  sky130_fd_pr__nfet_01v8 W=28    L=8   ad=8.12   as=8.12   pd=56.58  ps=56.58 $ If from XMPN
 XMCN       nf        vcas   zn        vss  sky130_fd_pr__nfet_01v8 W=40    L=2   ad=11.6   as=11.6   pd=80.58  ps=80.58
-XMNG       zg        nf     vss       vss  sky130_fd_pr__nfet_01v8 W=24.318 L=8   ad=7.052  as=7.052  pd=49.22  ps=49.22 $ 0.8685 If, base of Ig
-XMCG       pg        vcas   zg        vss  sky130_fd_pr__nfet_01v8 W=36.8  L=2   ad=10.67  as=10.67  pd=74.18  ps=74.18
+XMNG       zg        nf     vss       vss  sky130_fd_pr__nfet_01v8 W=23.654 L=8   ad=6.860  as=6.860  pd=47.89  ps=47.89 $ 0.8448 If, base of Ig
+XMCG       pg        vcas   zg        vss  sky130_fd_pr__nfet_01v8 W=35.8  L=2   ad=10.38  as=10.38  pd=72.18  ps=72.18
 XMNV       zv        nf     vss       vss  sky130_fd_pr__nfet_01v8 W=7     L=20  ad=2.03   as=2.03   pd=14.58  ps=14.58 $ 0.1 If
 XMCV       pv        vcas   zv        vss  sky130_fd_pr__nfet_01v8 W=4     L=2   ad=1.16   as=1.16   pd=8.58   ps=8.58
 
@@ -182,7 +182,8 @@ XMPT_3     ibt       pr     mpt_3     vdd  sky130_fd_pr__pfet_01v8 W=2     L=20 
 * DAC units, vcm and vcas
 * ------------------------------------------------------------------------------
 
-* Two L = 8 diode stacks at 0.1 Iref give 0.02 Iref in each L = 20 copy.
+* Two L = 8 diode stacks at 0.1 Iref give 0.02 Iref in each L = 20 copy, and
+* the f0 DAC unit of L = 13.64 copies 0.0357 Iref, one step of its law.
 XMPU0_0    mpu0_1    pu     vdd       vdd  sky130_fd_pr__pfet_01v8 W=2     L=8   ad=0.58   as=0.58   pd=4.58   ps=4.58 $ 0.05 Iref, gm/ID 17
 XMPU0_1    mpu0_2    pu     mpu0_1    vdd  sky130_fd_pr__pfet_01v8 W=2     L=8   ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMPU0_2    mpu0_3    pu     mpu0_2    vdd  sky130_fd_pr__pfet_01v8 W=2     L=8   ad=0.58   as=0.58   pd=4.58   ps=4.58
@@ -193,10 +194,10 @@ XMPU1_1    mpu1_2    pu     mpu1_1    vdd  sky130_fd_pr__pfet_01v8 W=2     L=8  
 XMPU1_2    mpu1_3    pu     mpu1_2    vdd  sky130_fd_pr__pfet_01v8 W=2     L=8   ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMPU1_3    pu        pu     mpu1_3    vdd  sky130_fd_pr__pfet_01v8 W=2     L=8   ad=0.58   as=0.58   pd=4.58   ps=4.58
 
-XMPUF_0    mpuf_1    pu     vdd       vdd  sky130_fd_pr__pfet_01v8 W=2     L=16.5  ad=0.58   as=0.58   pd=4.58   ps=4.58 $ f0 DAC unit
-XMPUF_1    mpuf_2    pu     mpuf_1    vdd  sky130_fd_pr__pfet_01v8 W=2     L=16.5  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMPUF_2    mpuf_3    pu     mpuf_2    vdd  sky130_fd_pr__pfet_01v8 W=2     L=16.5  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMPUF_3    uf        pu     mpuf_3    vdd  sky130_fd_pr__pfet_01v8 W=2     L=16.5  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPUF_0    mpuf_1    pu     vdd       vdd  sky130_fd_pr__pfet_01v8 W=2     L=13.64 ad=0.58   as=0.58   pd=4.58   ps=4.58 $ f0 DAC unit; the step spans process and mismatch with 4 codes spare
+XMPUF_1    mpuf_2    pu     mpuf_1    vdd  sky130_fd_pr__pfet_01v8 W=2     L=13.64 ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPUF_2    mpuf_3    pu     mpuf_2    vdd  sky130_fd_pr__pfet_01v8 W=2     L=13.64 ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPUF_3    uf        pu     mpuf_3    vdd  sky130_fd_pr__pfet_01v8 W=2     L=13.64 ad=0.58   as=0.58   pd=4.58   ps=4.58
 
 XMPUM_0    mpum_1    pu     vdd       vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58 $ vcm current
 XMPUM_1    mpum_2    pu     mpum_1    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
@@ -208,7 +209,8 @@ XMPUC_1    mpuc_2    pu     mpuc_1    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20 
 XMPUC_2    mpuc_3    pu     mpuc_2    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMPUC_3    vcas      pu     mpuc_3    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
 
-* Eight L = 8 diode stacks at 0.1 If give 0.005 If in the L = 20 copy.
+* Eight L = 8 diode stacks at 0.1 If give 0.005 If in an L = 20 copy, and the
+* gain DAC unit of L = 11.4 copies 0.00878 If, one step of its law.
 XMPV0_0    mpv0_1    pv     vdd       vdd  sky130_fd_pr__pfet_01v8 W=2     L=8   ad=0.58   as=0.58   pd=4.58   ps=4.58 $ 0.0125 If, gm/ID 19
 XMPV0_1    mpv0_2    pv     mpv0_1    vdd  sky130_fd_pr__pfet_01v8 W=2     L=8   ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMPV0_2    mpv0_3    pv     mpv0_2    vdd  sky130_fd_pr__pfet_01v8 W=2     L=8   ad=0.58   as=0.58   pd=4.58   ps=4.58
@@ -249,10 +251,10 @@ XMPV7_1    mpv7_2    pv     mpv7_1    vdd  sky130_fd_pr__pfet_01v8 W=2     L=8  
 XMPV7_2    mpv7_3    pv     mpv7_2    vdd  sky130_fd_pr__pfet_01v8 W=2     L=8   ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMPV7_3    pv        pv     mpv7_3    vdd  sky130_fd_pr__pfet_01v8 W=2     L=8   ad=0.58   as=0.58   pd=4.58   ps=4.58
 
-XMPVG_0    mpvg_1    pv     vdd       vdd  sky130_fd_pr__pfet_01v8 W=2     L=14.3  ad=0.58   as=0.58   pd=4.58   ps=4.58 $ gain DAC unit
-XMPVG_1    mpvg_2    pv     mpvg_1    vdd  sky130_fd_pr__pfet_01v8 W=2     L=14.3  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMPVG_2    mpvg_3    pv     mpvg_2    vdd  sky130_fd_pr__pfet_01v8 W=2     L=14.3  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMPVG_3    ug        pv     mpvg_3    vdd  sky130_fd_pr__pfet_01v8 W=2     L=14.3  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPVG_0    mpvg_1    pv     vdd       vdd  sky130_fd_pr__pfet_01v8 W=2     L=11.4  ad=0.58   as=0.58   pd=4.58   ps=4.58 $ gain DAC unit; the step spans the gain's mismatch with 4 codes spare
+XMPVG_1    mpvg_2    pv     mpvg_1    vdd  sky130_fd_pr__pfet_01v8 W=2     L=11.4  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPVG_2    mpvg_3    pv     mpvg_2    vdd  sky130_fd_pr__pfet_01v8 W=2     L=11.4  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPVG_3    ug        pv     mpvg_3    vdd  sky130_fd_pr__pfet_01v8 W=2     L=11.4  ad=0.58   as=0.58   pd=4.58   ps=4.58
 
 * internal vcm reference, n-well on vdd
 XMVCM      vss       vss    vcmi      vdd  sky130_fd_pr__pfet_01v8 W=10    L=1   ad=2.9    as=2.9    pd=20.58  ps=20.58 $ 0.2 nA, gm/ID 30

@@ -134,7 +134,9 @@ output noise density come from the same run.
 
 The part is trimmed once at 27 C and 1.8 V, and the codes are then held over
 supply and temperature. The DAC currents follow the laws below, measured on
-the bias block (design notes 1.17).
+the bias block (design notes 1.27), and the channel's f0 and midband gain
+follow these currents to the powers 0.962 and 2.71, measured on the whole
+channel with the section extracted (``benches/blocks/trim_law.py``).
 
 .. list-table::
    :header-rows: 1
@@ -144,17 +146,18 @@ the bias block (design notes 1.17).
      - Current
      - Step
    * - F = 0 to 31
-     - If = Iref (0.778 + 0.0295 F)
-     - 2.2% to 3.8% of f0
+     - If = Iref (0.709 + 0.0357 F)
+     - 1.9% to 4.8% of f0
    * - G = 0 to 31
-     - Ig = If (0.8685 + 0.007 G)
-     - 2.2% of the midband gain
+     - Ig = If (0.8448 + 0.00878 G)
+     - 2.1% to 2.8% of the midband gain
 
 With the part at F = G = 16 and ``ten`` high, small tones at 100 Hz and
 140 Hz are applied, and the differential gain of the filter is read at each
 between ``tp`` and ``tn`` with the tester load on both pins. ``rathmo.trim``
 estimates f0 from the ratio of the two gains and the midband gain from their
-geometric mean, both through the nominal response, and returns the codes.
+geometric mean, both through the nominal response, scales both to every code
+by the laws and powers above, and returns the nearest codes.
 The tones sit where a Q error of 10% moves the trimmed gain by under 1%.
 
 The trim is proven by ``make trimproof`` on 30 fixed-seed mismatch samples at

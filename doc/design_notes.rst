@@ -701,12 +701,12 @@ and the threshold hold on every sample at tt, the threshold's 3 sigma spans
 -10.6% to +8.9% at tt, -10.9% to +12.1% at slow_cold and -6.5% to +13.0% at
 fast_hot, and the following samples miss a row.
 
-- With mismatch the trimmed F falls about three codes below the nominal part's
-  at every corner (F = 11 to 13 at tt against 15). At fast_hot, where the
-  nominal part trims to F = 6, 24 of 30 samples land at F = 1 to 3, fewer
-  than 4 codes from the end, although each still reaches its f0. The f0 DAC
-  centre of section 1.17 was set on the nominal parts and must move up by
-  about three codes for the mismatch spread at ff.
+- The trimmed F lay about four codes below the nominal part's at every corner
+  (F = 9 to 13 at tt against 15). At fast_hot 24 of 30 samples landed at
+  F = 1 to 3, fewer than 4 codes from the end, although each still reached
+  its f0. The shift was read at first as an effect of mismatch; section 1.27
+  finds it in the netlist: the proof ran the schematic section, which has no
+  wiring capacitance, and the nominal codes came from the extracted one.
 - The midband gain misses on three samples (753.6 and 664.2 at slow_cold,
   662.0 at fast_hot). Seed 3 trims G to 2 or 3 at every corner.
 - Three fast_hot samples found no operating point in their trim run, because

@@ -147,9 +147,16 @@ def run(deck_text, folder, name="run", timeout=1800):
     if "SPICE_USERINIT_DIR" not in environment:
         (folder / ".spiceinit").write_text(SPICEINIT)
         environment["SPICE_USERINIT_DIR"] = str(folder)
-    with open(log, "w") as out:
+    # ngspice's notes go to stderr while an echo is being written to stdout, so
+    # one shared file can split a figure's line; stderr is kept apart and
+    # appended once the run has ended.
+    errors = folder / f"{name}.err"
+    with open(log, "w") as out, open(errors, "w") as err:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out,
-                                stderr=subprocess.STDOUT, timeout=timeout, env=environment)
+                                stderr=err, timeout=timeout, env=environment)
+    with open(log, "a") as out:
+        out.write(errors.read_text(errors="replace"))
+    errors.unlink()
     text = log.read_text(errors="replace")
     if result.returncode != 0:
         raise SimulationError(f"ngspice failed on {deck}: see {log}")

@@ -29,14 +29,41 @@ class TrimError(ValueError):
 # DAC laws
 # ------------------------------------------------------------------------------
 
+# If = Iref (F_BASE + F_STEP F) and Ig = If (G_BASE + G_STEP G), measured on
+# the bias alone (benches/blocks/bias_codes.py).
+F_BASE = 0.709
+F_STEP = 0.0357
+G_BASE = 0.8448
+G_STEP = 0.00878
+
+# Each section's K follows gm1 / gm4 and f0 follows gm / C. Were every gm
+# proportional to its tail current, the midband gain would follow (Ig / If)
+# cubed and f0 would follow If. OTA1 and the replicas run near moderate
+# inversion, where gm grows more slowly than the current, and the channel
+# follows these powers instead (benches/blocks/trim_law.py, drawn section
+# extracted, 27 C and 1.8 V: 2.70 to 2.72 and 0.961 to 0.962 over tt, ss and ff).
+F0_POWER   = 0.962
+GAIN_POWER = 2.71
+
+
+def f0_current(f_code):
+    """If / Iref of the f0 DAC."""
+    return F_BASE + F_STEP * np.asarray(f_code, dtype=float)
+
+
+def gain_current(g_code):
+    """Ig / If of the gain DAC."""
+    return G_BASE + G_STEP * np.asarray(g_code, dtype=float)
+
+
 def f0_scale(f_code):
-    """If / Iref of the f0 DAC, to which f0 is proportional."""
-    return 0.778 + 0.0295 * np.asarray(f_code, dtype=float)
+    """The factor to which f0 is proportional."""
+    return f0_current(f_code) ** F0_POWER
 
 
 def gain_scale(g_code):
-    """(Ig / If) cubed, to which the midband gain is proportional."""
-    return (0.8685 + 0.007 * np.asarray(g_code, dtype=float)) ** response.SECTIONS
+    """The factor to which the midband gain is proportional."""
+    return gain_current(g_code) ** GAIN_POWER
 
 
 # ------------------------------------------------------------------------------

@@ -9,7 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
-from rathmo import spice  # noqa: E402
+from rathmo import spice, trim  # noqa: E402
 
 CORNERS = ("tt", "slow_cold", "fast_hot")
 CODES = (0, 16, 31)
@@ -24,11 +24,11 @@ def iref_na(temp):
 
 
 def if_formula(iref, f_code):
-    return iref * (0.778 + 0.0295 * f_code)
+    return iref * float(trim.f0_current(f_code))
 
 
 def ig_formula(i_f, g_code):
-    return i_f * (0.8685 + 0.007 * g_code)
+    return i_f * float(trim.gain_current(g_code))
 
 
 # ------------------------------------------------------------------------------
@@ -188,7 +188,7 @@ def report_codes(corner, values):
     put("vcm_settled", values["vcm_settled"], "{:.4f}")
 
     if corner == "tt":
-        for prefix, nominal in (("f", 0.0295 * iref), ("g", 0.007 * if_formula(iref, 0))):
+        for prefix, nominal in (("f", trim.F_STEP * iref), ("g", trim.G_STEP * if_formula(iref, 0))):
             names = [f"sweep_{prefix}{code}" for code in range(32)]
             require(values, names, corner)
             curve = [1e9 * values[name] for name in names]
