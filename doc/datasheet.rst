@@ -162,8 +162,9 @@ The tones sit where a Q error of 10% moves the trimmed gain by under 1%.
 
 The trim is proven by ``make trimproof`` on 30 fixed-seed mismatch samples at
 each corner, each trimmed through the test pins at 27 C and 1.8 V on the
-corner's process and measured at the corner. The yield of each row, from the
-record ``doc/trimproof.rst`` (commit a300fcf, schematic), is listed below.
+corner's process and measured at the corner, with S1 to S3 extracted. The
+yield of each row, from the record ``doc/trimproof.rst`` (commit 51fc1a6,
+extracted section), is listed below.
 
 .. list-table::
    :header-rows: 1
@@ -182,29 +183,29 @@ record ``doc/trimproof.rst`` (commit a300fcf, schematic), is listed below.
      - 30 of 30
      - 30 of 30
      - 30 of 30
-     - 29 of 30
      - 30 of 30
-     - -10.6 to +8.9
+     - 30 of 30
+     - -11.1 to +8.6
    * - slow_cold
      - 30 of 30
      - 30 of 30
-     - 28 of 30
      - 30 of 30
-     - 29 of 30
      - 30 of 30
-     - -10.9 to +12.1
+     - 30 of 30
+     - 30 of 30
+     - -9.9 to +12.1
    * - fast_hot
-     - 27 of 30
-     - 27 of 30
-     - 26 of 30
-     - 27 of 30
-     - 6 of 30
-     - 27 of 30
-     - -6.5 to +13.0
+     - 30 of 30
+     - 30 of 30
+     - 30 of 30
+     - 30 of 30
+     - 30 of 30
+     - 30 of 30
+     - -10.2 to +12.2
 
-Three fast_hot samples found no operating point in that run and count as
-misses in every column. The trimmed F lies fewer than 4 codes from the low end
-of its DAC on most fast_hot samples, although each still reaches its f0.
+Every sample holds every row. Over the 90 samples the trimmed F runs from 5 to
+26 and G from 5 to 24, and the midband gain from 672.5 (fast_hot) to 720.2
+(tt), so the gain's lower limit is the nearest, 2.5 away (design notes 1.28).
 
 .. image:: trimproof.png
 
@@ -313,8 +314,9 @@ circuit.
 10. Known limitations
 ====================
 
-The rows below are not met in the run of section 4 and stand in
-``signoff/pending`` with their figures and the attempts made.
+The supply rows below are not met in the run of section 4; the binding one
+stands in ``signoff/pending`` with its figures and the attempts made. The last
+row is met, with the least margin of the design.
 
 .. list-table::
    :header-rows: 1
@@ -330,6 +332,6 @@ The rows below are not met in the run of section 4 and stand in
        lower current (design notes 1.19).
    * - Supply current, stretch
      - 250 nA, missed with the supply row.
-   * - Trim proof yield
-     - 28 of 90 samples miss a row, mostly the code distance at fast_hot
-       (design notes 1.26).
+   * - Midband gain margin
+     - Met on every corner and every trim proof sample, but the lowest sample
+       at fast_hot reads 672.5 against the limit of 670 (section 5).

@@ -408,6 +408,9 @@ is 2.2% to 3.8% of f0. The channel's ac bench (``signoff sim
 signoff/rathmo.toml ac -j 3``, extracted section) trims to F = 15, 25 and 6
 and G = 17 at tt, slow_cold and fast_hot.
 
+These ranges held the nominal parts but not the mismatch samples of the
+trim proof; section 1.27 widens both DACs again.
+
 1.18 Operating point of the servo at ff
 ---------------------------------------
 
@@ -715,6 +718,70 @@ fast_hot, and the following samples miss a row.
   F = 3 and G = 12 and reads a midband gain of 680.56 at fast_hot (ac bench on
   that sample alone). The record was not rerun.
 
+1.27 Trim laws and DAC ranges for the mismatch spread
+-----------------------------------------------------
+
+The trim proof of section 1.26 ran the schematic section, while the nominal
+codes of the sign-off runs came from the extracted one. On the whole channel
+at 27 C and 1.8 V (``benches/blocks/trim_law.py``, F and G swept by 8 codes
+about 16) the extracted section peaks at 121.7 Hz, 97.4 Hz and 152.6 Hz at
+tt, ss and ff, and the schematic at 134.0 Hz, 106.1 Hz and 170.1 Hz: the
+wiring capacitance lowers f0 by 9% to 10%, four f0 codes. With the sections
+extracted, the proof's F range of 1 to 24 over the three corners becomes about
+5 to 28, so the old DAC could not hold 4 codes at both ends once the mismatch
+spread of about 7% in If was added.
+
+The same bench shows why the low-G and high-G samples missed the gain. The
+trim scaled the gain measured at G = 16 by (Ig / If) cubed, but the channel's
+midband gain follows (Ig / If) to the power 2.70 to 2.72 and f0 follows If to
+the power 0.961 to 0.962 at all three corners, on the schematic and extracted
+alike: OTA1 and the servo's replicas sit near moderate inversion, where gm
+grows more slowly than the current. A sample that needed G = 2 landed 3.3%
+high (728.2 at tt), and one that needed G = 25 landed 2.6% low.
+
+Fixes, all in the bias block and the trim procedure:
+
+- ``rathmo.trim`` scales by the measured powers (F0_POWER = 0.962,
+  GAIN_POWER = 2.71).
+- The f0 DAC spans the extracted nominal If at ff less 7.5% to the one at ss
+  plus 7%, at codes 5 and 26: If = Iref (0.709 + 0.0357 F), base device
+  XMNF W = 19.85 um and unit L = 13.64 um.
+- The gain DAC spans the needed Ig / If of the proof's samples, 10.3% below and
+  7.9% above the nominal, at codes 5 and 26: Ig = If (0.8448 + 0.00878 G),
+  base device XMNG W = 23.654 um and unit L = 11.4 um. A gain step is 2.1% to
+  2.8%, against 2.2% before.
+- ``make trimproof`` runs the section as Magic extracts it (``signoff
+  extract``), as the sign-off rows do.
+
+Measured on the bias alone (``benches/blocks/bias_codes.py``) the f0 LSB is
+0.3562 nA at tt (0.21% under 0.0357 Iref) and the gain LSB 0.09% over, both
+DACs monotonic with a largest DNL of 0.021 LSB, and If and Ig within 0.3% of
+their laws at tt and within 0.9% at slow_cold. With the wider f0 range the
+common-mode loop keeps 50.2 degrees and the servo 67.4 degrees at fast_hot and
+F = 0 and 31 (``signoff sim signoff/rathmo.toml cmfb --corner fast_hot`` and
+``servo``). The proof's result is in section 1.28.
+
+1.28 Trim proof with the wider DACs
+-----------------------------------
+
+``python3 benches/trimproof.py --jobs 6`` (the command of ``make trimproof``)
+on commit 51fc1a6, with S1 to S3 extracted, holds
+every row on all 90 samples (record ``doc/trimproof.rst``). The trimmed codes
+and the figures span:
+
+========= ======== ======= ============== ============== ============== =====================
+Corner    F        G       Midband gain   f_low (Hz)     f_high (Hz)    Threshold 3 sigma (%)
+========= ======== ======= ============== ============== ============== =====================
+tt        12 to 17 5 to 24 695.6 to 720.2 68.91 to 71.54 196.2 to 203.4 -11.1 to +8.6
+slow_cold 20 to 26 6 to 24 673.7 to 713.3 67.19 to 69.88 194.5 to 200.5 -9.9 to +12.1
+fast_hot  5 to 9   5 to 23 672.5 to 710.2 68.58 to 71.60 193.7 to 203.7 -10.2 to +12.2
+========= ======== ======= ============== ============== ============== =====================
+
+Every code lies at least 5 codes from either end. The midband gain keeps
+2.5 above its lower limit of 670 at fast_hot and 3.7 at slow_cold: the trim's
+half step and the drift from 27 C to the corner add there, and the gain of
+the low samples is the part of the design with the least margin.
+
 2. Open design problems
 =======================
 
@@ -722,8 +789,6 @@ The rows that are still open are listed, with their figures, in
 ``signoff/pending``. In short:
 
 - The supply current is about 500 nA at tt against 400 nA (section 1.19).
-- The trim proof shows F too close to the DAC's low end on most mismatch
-  samples at fast_hot, and three gain misses over 90 samples (section 1.26).
 
 3. Working range and offsets of the section
 ===========================================
