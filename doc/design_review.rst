@@ -177,4 +177,5 @@ the nominal part to a midband gain of 715.6, outside the 700 to 710 that the
 test asks for, because the estimate of 699.7 lay just beyond half a gain step
 from the nearest code, and the case was a listed miss. With the 2.2% steps of
 design notes 1.17 the same estimate lies inside half a step, the part trims
-to G = 16 and 705.0, and the case passes.
+to G = 16 and 705.0, and the case passes. It still does with the 2.4% steps
+and the measured powers of design notes 1.27 (``tests/test_trim.py``).
