@@ -325,7 +325,7 @@ row is met, with the least margin of the design.
    * - Row
      - Status
    * - Supply current
-     - About 504 nA at tt against 400 nA. Every section current follows If,
+     - 500.0 nA at tt against 400 nA. Every section current follows If,
        which f0 = gm/C fixes for the section's capacitance. Scaling the
        capacitors and If by 0.638 met the current but moved the midband gain
        at fast_hot to 627.1, through the servo's dependence on supply at the

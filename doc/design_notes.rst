@@ -782,6 +782,18 @@ Every code lies at least 5 codes from either end. The midband gain keeps
 half step and the drift from 27 C to the corner add there, and the gain of
 the low samples is the part of the design with the least margin.
 
+1.29 Start-up end offset judged as a unit slip
+-----------------------------------------------
+
+The clean-clone ``.ci/run`` of commit 51fc1a6 failed the startup_end row:
+sign-off read 0.0024 mV against the 20 mV limit as a figure perhaps not
+printed in mV. The deck prints the largest distance between the common mode
+at the end of the 65 ms ramp and the operating point as drift * 1e3, in mV;
+the ramp settles to a few microvolts (0.0020, 0.0024 and 0.0006 mV at tt,
+slow_cold and fast_hot). The bench now names the figure as printed
+(``as_printed`` in ``signoff/rathmo.toml``), and the run of commit e96cfca
+passes the row with the same values.
+
 2. Open design problems
 =======================
 

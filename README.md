@@ -37,35 +37,35 @@ Each section holds OTA1 (`ota_in`), OTA2 (`ota_int`), OTA3 (three `ota_fb`), OTA
 
 ## 1. Results
 
-The table below comes from `signoff run signoff/rathmo.toml` as run by `.ci/run` on a clean clone with an empty HOME (commit 17c7c59). S1, S2 and S3 are the extracted layout of the drawn section (Magic, capacitance only), and the bias, servo, vcm buffer, test buffer and comparator are schematic. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.6 V, 0 C, high R and C) and fast_hot (ff, 2.0 V, 70 C, low R and C). Each part is trimmed at 27 C and 1.8 V through the test pins on its own process and mismatch draw, and the code is then held. The model row compares the Python model with the transistors of the same run.
+The table below comes from `signoff run signoff/rathmo.toml` as run by `.ci/run` on a clean clone with an empty HOME (commit e96cfca). S1, S2 and S3 are the extracted layout of the drawn section (Magic, capacitance only), and the bias, servo, vcm buffer, test buffer and comparator are schematic. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.6 V, 0 C, high R and C) and fast_hot (ff, 2.0 V, 70 C, low R and C). Each part is trimmed at 27 C and 1.8 V through the test pins on its own process and mismatch draw, and the code is then held. The model row compares the Python model with the transistors of the same run.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| Lower -3 dB edge (Hz) | 63 to 77 | 70.53 | 68.25 | 70.46 | met |
-| Upper -3 dB edge (Hz) | 160 to 240 | 201.2 | 196.7 | 198.8 | met |
-| Midband gain (V/V) | 670 to 740 | 699.5 | 691.2 | 696.1 | met |
-| Trimmed F, G; distance from the DAC ends (codes) | at least 4 | 15, 17; 14 | 25, 18; 6 | 6, 17; 6 | met |
+| Lower -3 dB edge (Hz) | 63 to 77 | 69.81 | 68.70 | 70.82 | met |
+| Upper -3 dB edge (Hz) | 160 to 240 | 199.2 | 198.0 | 199.8 | met |
+| Midband gain (V/V) | 670 to 740 | 711.1 | 687.9 | 692.6 | met |
+| Trimmed F, G; distance from the DAC ends (codes) | at least 4 | 14, 17; 14 | 23, 17; 8 | 7, 16; 7 | met |
 | Test waveform at 1.5 x detected | 1 | 1 | 1 | 1 | met |
 | Test waveform at 0.5 x detected | 0 | 0 | 0 | 0 | met |
-| THD at 200 mV output, 120 Hz (%) | at most 1 | 0.314 | 0.328 | 0.254 | met |
+| THD at 200 mV output, 120 Hz (%) | at most 1 | 0.311 | 0.332 | 0.338 | met |
 | THD on 10 mismatch samples at tt (%) | at most 1 each | 0.23 to 0.61 | | | met |
-| Input noise, 1 Hz to 1 kHz (uV rms) | at most 40 (stretch 25) | 22.28 | 21.28 | 23.89 | met, stretch met |
-| Threshold error, 30 samples at tt (%) | -15 to 15 at 3 sigma | mean -0.89, sigma 3.42, 3 sigma -11.2 to +9.4 | | | met |
+| Input noise, 1 Hz to 1 kHz (uV rms) | at most 40 (stretch 25) | 22.16 | 21.32 | 23.93 | met, stretch met |
+| Threshold error, 30 samples at tt (%) | -15 to 15 at 3 sigma | mean -1.22, sigma 3.29, 3 sigma -11.1 to +8.6 | | | met |
 | Internal node pair DC, 30 samples at tt (mV) | at most 130 | 59.7 largest | | | met |
 | Trim code distance, 30 samples at tt (codes) | at least 4 | 5 smallest | | | met |
-| Supply current at 1.8 V, 27 C, `ten` low (nA) | at most 400 (stretch 250) | 504.3 | 570.4 | 434.6 | missed, pending |
+| Supply current at 1.8 V, 27 C, `ten` low (nA) | at most 400 (stretch 250) | 500.0 | 574.4 | 436.4 | missed, pending |
 | DAC off leakage at 70 C (LSB) | at most 0.1 | 0.021 | 0.018 | 0.026 | met |
-| Model less transistors, midband gain (dB) | -0.5 to 0.5 | -0.0002 | 0.0000 | -0.0002 | met |
-| Common-mode loop phase margin (deg) | at least 45 | 52.3 | 55.5 | 50.3 | met |
-| gm servo loop phase margin (deg) | at least 45 | 70.4 | 73.8 | 67.9 | met |
-| Start-up from a 1 ms supply ramp (ms) | at most 50 | 15.8 | 21.6 | 7.8 | met |
-| Common mode at the end of the ramp against the operating point (mV) | at most 20 | 0.002 | 0.0005 | 0.0004 | met |
-| Common mode at the operating point against vcm (mV) | at most 50 | 10.2 | 11.3 | 13.8 | met |
-| vcm error at plus and minus 10 nA (mV) | at most 5 | 0.303 | 0.363 | 0.262 | met |
+| Model less transistors, midband gain (dB) | -0.5 to 0.5 | -0.0002 | 0.0000 | -0.0001 | met |
+| Common-mode loop phase margin (deg) | at least 45 | 52.3 | 55.5 | 50.2 | met |
+| gm servo loop phase margin (deg) | at least 45 | 70.2 | 73.7 | 67.4 | met |
+| Start-up from a 1 ms supply ramp (ms) | at most 50 | 19.2 | 24.6 | 7.5 | met |
+| Common mode at the end of the ramp against the operating point (mV) | at most 20 | 0.002 | 0.002 | 0.0006 | met |
+| Common mode at the operating point against vcm (mV) | at most 50 | 10.6 | 11.5 | 13.6 | met |
+| vcm error at plus and minus 10 nA (mV) | at most 5 | 0.303 | 0.363 | 0.261 | met |
 | Test buffer gain error at 100 Hz and 140 Hz, tester load (%) | at most 0.2 | 0.053 | 0.081 | 0.037 | met |
 | Test buffer current with `ten` low (nA) | at most 1 | 0.001 | 0.001 | 0.009 | met |
 
-The verdict of that run is SIGNOFF FAIL for two items that were corrected after it: the stretch row of the supply current stood in `signoff/pending`, where a stretch row may not stand, and the planted fault in `ota_in` put the gain beyond the trim's reach, so the gain row got no value instead of a failing one. That fault was replaced by one in `ota_int` (design notes 1.24). Every other failing item was the supply row, which is pending. The drawn section alone (`signoff run signoff/bpf_section.toml`, same run) is SIGNOFF PASS: zero DRC errors in Magic and KLayout, an LVS match, and a smallest common-mode loop margin of 50.3 degrees on the extracted section. The datasheet (`doc/datasheet.rst`) carries the same figures with the trim proof over 90 mismatch samples and the detection probability of the model under noise. `signoff/pending` lists every row that is not met, with its figures and the attempts made.
+The verdict of that run is SIGNOFF OPEN: the only failing item is the supply row, which stands in `signoff/pending` with its three recorded attempts, and the three planted faults are caught. The drawn section alone (`signoff run signoff/bpf_section.toml`, same run) is SIGNOFF PASS: zero DRC errors in Magic and KLayout, an LVS match, the section's loop margin on the extracted section, and its layout fault caught. The channel is therefore not signed off: only SIGNOFF PASS is. The production trim, proven apart from CI by `make trimproof` on 30 fixed-seed mismatch samples at each corner with the section extracted (commit 51fc1a6, the same circuits), holds every row on all 90 samples (`doc/trimproof.rst`). The datasheet (`doc/datasheet.rst`) carries the same figures with the trim proof and the detection probability of the model under noise.
 
 ## 2. Setting up and running
 
