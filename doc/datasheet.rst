@@ -220,7 +220,7 @@ detection`` adds seeded noise with the model's input-referred density to the
 test waveform and counts the detections over 400 pulses a point. At every
 corner no waveform at 0.5 times the nominal sensitivity is detected, every one
 from 1.3 times up is, and a noise record of 600 s without signal gives no
-detection. The full record is ``doc/detection.rst``.
+detection. The full record is ``doc/detection.rst`` (commit 0c38652, model).
 
 .. image:: detection.png
 
