@@ -29,7 +29,7 @@ XMCU       pu        vcas   zu        vss  sky130_fd_pr__nfet_01v8 W=4.9   L=2  
 * ------------------------------------------------------------------------------
 
 * Each If copy is two stacks and the master is two stacks, so a single stack
-* gives the gm servo If/2.
+* of twice the length gives the gm servo If/4.
 XMPFA_0    mpfa_1    pf     vdd       vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58 $ If master, gm/ID 9, 160 um2 a stack for 0.55% copy sigma
 XMPFA_1    mpfa_2    pf     mpfa_1    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMPFA_2    mpfa_3    pf     mpfa_2    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
@@ -80,10 +80,14 @@ XMPNB_1    mpnb_2    pf     mpnb_1    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20 
 XMPNB_2    mpnb_3    pf     mpnb_2    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMPNB_3    nf        pf     mpnb_3    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
 
-XMPS_0     mps_1     pf     vdd       vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58 $ If/2 into the gm servo
+XMPS_0     mps_1     pf     vdd       vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58 $ If/4 into the gm servo, eight units in series
 XMPS_1     mps_2     pf     mps_1     vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMPS_2     mps_3     pf     mps_2     vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMPS_3     ifs        pf     mps_3     vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPS_3     mps_4     pf     mps_3     vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPS_4     mps_5     pf     mps_4     vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPS_5     mps_6     pf     mps_5     vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPS_6     mps_7     pf     mps_6     vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPS_7     ifs       pf     mps_7     vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
 
 XDACF      uf        df     f0 f1 f2 f3 f4 vdd vss trim_dac
 XMCDF      pf        vcas   df        vss  sky130_fd_pr__nfet_01v8 W=30.3  L=2   ad=8.787  as=8.787  pd=61.18  ps=61.18 $ holds the DAC drains near zr
