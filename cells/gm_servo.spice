@@ -4,28 +4,91 @@
 
 .subckt gm_servo iin iout iw vcm vdd vss
 
-* If/2 reference, OTA1's diode and tail unit
-XMR        iin       iin       vss       vss   sky130_fd_pr__nfet_01v8 W=1.8   L=20  ad=0.522 as=0.522 pd=4.18 ps=4.18 $ XMG of the section
-XMRT_0     mrt_1     iin       vss       vss   sky130_fd_pr__nfet_01v8 W=0.68  L=20  ad=0.1972 as=0.1972 pd=1.94 ps=1.94 $ 0.8 nA into the start-up master
-XMRT_1     pt        iin       mrt_1     vss   sky130_fd_pr__nfet_01v8 W=0.68  L=20  ad=0.1972 as=0.1972 pd=1.94 ps=1.94
-XMTA       sa        iin       vss       vss   sky130_fd_pr__nfet_01v8 W=0.68  L=20  ad=0.1972 as=0.1972 pd=1.94 ps=1.94 $ one OTA1 tail unit a side
-XMTB       sb        iin       vss       vss   sky130_fd_pr__nfet_01v8 W=0.68  L=20  ad=0.1972 as=0.1972 pd=1.94 ps=1.94
-XMTE_0     mte_1     iin       vss       vss   sky130_fd_pr__nfet_01v8 W=0.68  L=20  ad=0.1972 as=0.1972 pd=1.94 ps=1.94 $ error amplifier tail, 0.8 nA
-XMTE_1     ce        iin       mte_1     vss   sky130_fd_pr__nfet_01v8 W=0.68  L=20  ad=0.1972 as=0.1972 pd=1.94 ps=1.94
-XMTC       cc        iin       vss       vss   sky130_fd_pr__nfet_01v8 W=0.68  L=20  ad=0.1972 as=0.1972 pd=1.94 ps=1.94 $ common-mode detector tail, 1.6 nA
-XMTF       vref      iin       vss       vss   sky130_fd_pr__nfet_01v8 W=0.68  L=20  ad=0.1972 as=0.1972 pd=1.94 ps=1.94 $ follower current
+* ------------------------------------------------------------------------------
+* Gate-driven replica of OTA1
+* ------------------------------------------------------------------------------
 
-* NMOS replica of OTA1
-XMNA       a         dv_14     sa        vss   sky130_fd_pr__nfet_01v8 W=40    L=8   ad=11.6 as=11.6 pd=80.58 ps=80.58 $ OTA1 pair at four times the area, W/L 5
-XMNB       b         dv_2      sb        vss   sky130_fd_pr__nfet_01v8 W=40    L=8   ad=11.6 as=11.6 pd=80.58 ps=80.58
+* ifs diode and tails, OTA1's own tail structure
+XMR        iin       iin       vss       vss   sky130_fd_pr__nfet_01v8 W=0.68  L=20  ad=0.1972 as=0.1972 pd=1.94 ps=1.94 $ one OTA1 tail unit
+XMTA       sa        iin       vss       vss   sky130_fd_pr__nfet_01v8 W=0.68  L=20  ad=0.1972 as=0.1972 pd=1.94 ps=1.94 $ one unit a side, If/4
+XMTB       sb        iin       vss       vss   sky130_fd_pr__nfet_01v8 W=0.68  L=20  ad=0.1972 as=0.1972 pd=1.94 ps=1.94
+
+* pair and degeneration
+XMNA       na        dv_14     sa        vss   sky130_fd_pr__nfet_01v8 W=40    L=8   ad=11.6 as=11.6 pd=80.58 ps=80.58 $ OTA1 pair at four times the area, W/L 5
+XMNB       nb        dv_2      sb        vss   sky130_fd_pr__nfet_01v8 W=40    L=8   ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMDA       sa        dv_14     sb        vss   sky130_fd_pr__nfet_01v8 W=22.8  L=8   ad=6.612 as=6.612 pd=46.18 ps=46.18 $ W/L 2.85, k = 1.75 as in OTA1
 XMDB       sa        dv_2      sb        vss   sky130_fd_pr__nfet_01v8 W=22.8  L=8   ad=6.612 as=6.612 pd=46.18 ps=46.18
 
-* well-driven replica of the ota_fb pair
+* The pair's drains sit in PMOS diodes of 6 units, and one unit copies each
+* drain current into the other side's comparison node. The fold gives the pair
+* its own headroom, and its ratio lets the well replica run near ibw.
+XMFA0_0    mfa0_1    na        vdd       vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fold diode, 6 units of 4 in series
+XMFA0_1    mfa0_2    na        mfa0_1    vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMFA0_2    mfa0_3    na        mfa0_2    vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMFA0_3    na        na        mfa0_3    vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMFA1_0    mfa1_1    na        vdd       vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMFA1_1    mfa1_2    na        mfa1_1    vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMFA1_2    mfa1_3    na        mfa1_2    vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMFA1_3    na        na        mfa1_3    vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMFA2_0    mfa2_1    na        vdd       vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMFA2_1    mfa2_2    na        mfa2_1    vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMFA2_2    mfa2_3    na        mfa2_2    vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMFA2_3    na        na        mfa2_3    vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMFA3_0    mfa3_1    na        vdd       vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMFA3_1    mfa3_2    na        mfa3_1    vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMFA3_2    mfa3_3    na        mfa3_2    vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMFA3_3    na        na        mfa3_3    vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMFA4_0    mfa4_1    na        vdd       vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMFA4_1    mfa4_2    na        mfa4_1    vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMFA4_2    mfa4_3    na        mfa4_2    vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMFA4_3    na        na        mfa4_3    vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMFA5_0    mfa5_1    na        vdd       vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMFA5_1    mfa5_2    na        mfa5_1    vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMFA5_2    mfa5_3    na        mfa5_2    vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMFA5_3    na        na        mfa5_3    vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMFAC_0    mfac_1    na        vdd       vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy unit, 1:6 into cy
+XMFAC_1    mfac_2    na        mfac_1    vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMFAC_2    mfac_3    na        mfac_2    vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMFAC_3    cy        na        mfac_3    vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+XMFB0_0    mfb0_1    nb        vdd       vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMFB0_1    mfb0_2    nb        mfb0_1    vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMFB0_2    mfb0_3    nb        mfb0_2    vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMFB0_3    nb        nb        mfb0_3    vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMFB1_0    mfb1_1    nb        vdd       vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMFB1_1    mfb1_2    nb        mfb1_1    vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMFB1_2    mfb1_3    nb        mfb1_2    vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMFB1_3    nb        nb        mfb1_3    vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMFB2_0    mfb2_1    nb        vdd       vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMFB2_1    mfb2_2    nb        mfb2_1    vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMFB2_2    mfb2_3    nb        mfb2_2    vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMFB2_3    nb        nb        mfb2_3    vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMFB3_0    mfb3_1    nb        vdd       vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMFB3_1    mfb3_2    nb        mfb3_1    vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMFB3_2    mfb3_3    nb        mfb3_2    vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMFB3_3    nb        nb        mfb3_3    vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMFB4_0    mfb4_1    nb        vdd       vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMFB4_1    mfb4_2    nb        mfb4_1    vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMFB4_2    mfb4_3    nb        mfb4_2    vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMFB4_3    nb        nb        mfb4_3    vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMFB5_0    mfb5_1    nb        vdd       vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMFB5_1    mfb5_2    nb        mfb5_1    vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMFB5_2    mfb5_3    nb        mfb5_2    vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMFB5_3    nb        nb        mfb5_3    vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMFBC_0    mfbc_1    nb        vdd       vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMFBC_1    mfbc_2    nb        mfbc_1    vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMFBC_2    mfbc_3    nb        mfbc_2    vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMFBC_3    cx        nb        mfbc_3    vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+
+* ------------------------------------------------------------------------------
+* Well-driven replica of the ota_fb pair
+* ------------------------------------------------------------------------------
+
 * Each tail is four stacks of four ota_fb tail units, the same W/L at 16
 * times the area. A single unit gave 5.7 mV of input offset sigma, nearly
 * all from the two tails, since only the source degeneration carries their
-* difference and the replica's Gm is 3.5 per volt of its tail current.
+* difference to the drains.
 XMWAA_0    mwaa_1    pbr       vdd       vdd   sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ota_fb tail, 4 x 4 units
 XMWAA_1    mwaa_2    pbr       mwaa_1    vdd   sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMWAA_2    mwaa_3    pbr       mwaa_2    vdd   sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -58,13 +121,112 @@ XMWBD_0    mwbd_1    pbr       vdd       vdd   sky130_fd_pr__pfet_01v8 W=2     L
 XMWBD_1    mwbd_2    pbr       mwbd_1    vdd   sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMWBD_2    mwbd_3    pbr       mwbd_2    vdd   sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMWBD_3    snw       pbr       mwbd_3    vdd   sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPA       a         vss       spw       vcm   sky130_fd_pr__pfet_01v8 W=64    L=16  ad=18.56 as=18.56 pd=128.6 ps=128.6 $ ota_fb pair at 16 times the area, W/L 4
-XMPB       b         vss       snw       dv_18 sky130_fd_pr__pfet_01v8 W=64    L=16  ad=18.56 as=18.56 pd=128.6 ps=128.6
+
+XMPA       cx        vss       spw       vcm   sky130_fd_pr__pfet_01v8 W=64    L=16  ad=18.56 as=18.56 pd=128.6 ps=128.6 $ ota_fb pair at 16 times the area, W/L 4
+XMPB       cy        vss       snw       dv_18 sky130_fd_pr__pfet_01v8 W=64    L=16  ad=18.56 as=18.56 pd=128.6 ps=128.6
 XMQA       spw       vss       snw       vcm   sky130_fd_pr__pfet_01v8 W=25.6  L=16  ad=7.424 as=7.424 pd=51.78 ps=51.78 $ W/L 1.6, k = 2.5 as in ota_fb
 XMQB       spw       vss       snw       dv_18 sky130_fd_pr__pfet_01v8 W=25.6  L=16  ad=7.424 as=7.424 pd=51.78 ps=51.78
 
-* replica inputs, one weak-inversion divider above vcm
-XMS0       dv_1      g         vcm       vcm   sky130_fd_pr__nfet_01v8 W=4     L=4   ad=1.16 as=1.16 pd=8.58 ps=8.58 $ chain, 18 units in series, isolated p-well on vcm
+* ------------------------------------------------------------------------------
+* Comparison and output
+* ------------------------------------------------------------------------------
+
+* cx and cy each collect one replica side and the other side's fold copy.
+* The mirror takes cx from cy, so cy integrates the difference of the two
+* replicas' differential currents on its own capacitor.
+XMX0_0     mx0_1     cx        vss       vss   sky130_fd_pr__nfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror diode, 4 units
+XMX0_1     mx0_2     cx        mx0_1     vss   sky130_fd_pr__nfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMX0_2     mx0_3     cx        mx0_2     vss   sky130_fd_pr__nfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMX0_3     cx        cx        mx0_3     vss   sky130_fd_pr__nfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMX1_0     mx1_1     cx        vss       vss   sky130_fd_pr__nfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMX1_1     mx1_2     cx        mx1_1     vss   sky130_fd_pr__nfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMX1_2     mx1_3     cx        mx1_2     vss   sky130_fd_pr__nfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMX1_3     cx        cx        mx1_3     vss   sky130_fd_pr__nfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMX2_0     mx2_1     cx        vss       vss   sky130_fd_pr__nfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMX2_1     mx2_2     cx        mx2_1     vss   sky130_fd_pr__nfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMX2_2     mx2_3     cx        mx2_2     vss   sky130_fd_pr__nfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMX2_3     cx        cx        mx2_3     vss   sky130_fd_pr__nfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMX3_0     mx3_1     cx        vss       vss   sky130_fd_pr__nfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMX3_1     mx3_2     cx        mx3_1     vss   sky130_fd_pr__nfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMX3_2     mx3_3     cx        mx3_2     vss   sky130_fd_pr__nfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMX3_3     cx        cx        mx3_3     vss   sky130_fd_pr__nfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMY0_0     my0_1     cx        vss       vss   sky130_fd_pr__nfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror copy, 4 units
+XMY0_1     my0_2     cx        my0_1     vss   sky130_fd_pr__nfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMY0_2     my0_3     cx        my0_2     vss   sky130_fd_pr__nfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMY0_3     cy        cx        my0_3     vss   sky130_fd_pr__nfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMY1_0     my1_1     cx        vss       vss   sky130_fd_pr__nfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMY1_1     my1_2     cx        my1_1     vss   sky130_fd_pr__nfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMY1_2     my1_3     cx        my1_2     vss   sky130_fd_pr__nfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMY1_3     cy        cx        my1_3     vss   sky130_fd_pr__nfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMY2_0     my2_1     cx        vss       vss   sky130_fd_pr__nfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMY2_1     my2_2     cx        my2_1     vss   sky130_fd_pr__nfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMY2_2     my2_3     cx        my2_2     vss   sky130_fd_pr__nfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMY2_3     cy        cx        my2_3     vss   sky130_fd_pr__nfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMY3_0     my3_1     cx        vss       vss   sky130_fd_pr__nfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMY3_1     my3_2     cx        my3_1     vss   sky130_fd_pr__nfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMY3_2     my3_3     cx        my3_2     vss   sky130_fd_pr__nfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMY3_3     cy        cx        my3_3     vss   sky130_fd_pr__nfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO0_0     mo0_1     cy        vss       vss   sky130_fd_pr__nfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58 $ output into the ibw master, 3 units for cy near cx
+XMO0_1     mo0_2     cy        mo0_1     vss   sky130_fd_pr__nfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO0_2     mo0_3     cy        mo0_2     vss   sky130_fd_pr__nfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO0_3     iout      cy        mo0_3     vss   sky130_fd_pr__nfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO1_0     mo1_1     cy        vss       vss   sky130_fd_pr__nfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO1_1     mo1_2     cy        mo1_1     vss   sky130_fd_pr__nfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO1_2     mo1_3     cy        mo1_2     vss   sky130_fd_pr__nfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO1_3     iout      cy        mo1_3     vss   sky130_fd_pr__nfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO2_0     mo2_1     cy        vss       vss   sky130_fd_pr__nfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO2_1     mo2_2     cy        mo2_1     vss   sky130_fd_pr__nfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO2_2     mo2_3     cy        mo2_2     vss   sky130_fd_pr__nfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO2_3     iout      cy        mo2_3     vss   sky130_fd_pr__nfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+XCY0 cy vss sky130_fd_pr__cap_mim_m3_1 W=100 L=100 $ dominant pole
+
+* ------------------------------------------------------------------------------
+* Start-up
+* ------------------------------------------------------------------------------
+
+* While cy sits low the detector's pull-up holds sw high, and fold units
+* from na charge cy. Once the output unit's copy sinks more than the
+* pull-up, sw falls and the switch opens with its source above its gate.
+XMSP_0     msp_1     nb        vdd       vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58 $ detector pull-up, a fold unit at half its length
+XMSP_1     msp_2     nb        msp_1     vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSP_2     msp_3     nb        msp_2     vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSP_3     msp_4     nb        msp_3     vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSP_4     msp_5     nb        msp_4     vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSP_5     msp_6     nb        msp_5     vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSP_6     msp_7     nb        msp_6     vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSP_7     sw        nb        msp_7     vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSD0_0    msd0_1    cy        vss       vss   sky130_fd_pr__nfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58 $ detector, 1 output units
+XMSD0_1    msd0_2    cy        msd0_1    vss   sky130_fd_pr__nfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSD0_2    msd0_3    cy        msd0_2    vss   sky130_fd_pr__nfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSD0_3    sw        cy        msd0_3    vss   sky130_fd_pr__nfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSA0_0    msa0_1    na        vdd       vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58 $ start-up current, 4 fold units
+XMSA0_1    msa0_2    na        msa0_1    vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSA0_2    msa0_3    na        msa0_2    vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSA0_3    kick      na        msa0_3    vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSA1_0    msa1_1    na        vdd       vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSA1_1    msa1_2    na        msa1_1    vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSA1_2    msa1_3    na        msa1_2    vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSA1_3    kick      na        msa1_3    vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSA2_0    msa2_1    na        vdd       vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSA2_1    msa2_2    na        msa2_1    vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSA2_2    msa2_3    na        msa2_2    vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSA2_3    kick      na        msa2_3    vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSA3_0    msa3_1    na        vdd       vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSA3_1    msa3_2    na        msa3_1    vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSA3_2    msa3_3    na        msa3_2    vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSA3_3    kick      na        msa3_3    vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSS       kick      sw        cy        vss   sky130_fd_pr__nfet_01v8 W=1     L=20  ad=0.29 as=0.29 pd=2.58 ps=2.58 $ start-up switch
+
+
+* ------------------------------------------------------------------------------
+* Replica inputs
+* ------------------------------------------------------------------------------
+
+* One weak-inversion divider above vcm in an isolated p-well on vcm: the
+* wells take its ends and the NMOS gates two inner taps, so the ratio of
+* the two inputs holds over temperature.
+XMS0       dv_1      g         vcm       vcm   sky130_fd_pr__nfet_01v8 W=4     L=4   ad=1.16 as=1.16 pd=8.58 ps=8.58 $ chain, 18 units in series
 XMS1       dv_2      g         dv_1      vcm   sky130_fd_pr__nfet_01v8 W=4     L=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMS2       dv_3      g         dv_2      vcm   sky130_fd_pr__nfet_01v8 W=4     L=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMS3       dv_4      g         dv_3      vcm   sky130_fd_pr__nfet_01v8 W=4     L=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -100,59 +262,22 @@ XMK14      g         g         dv_18     vcm   sky130_fd_pr__nfet_01v8 W=4     L
 XMK15      g         g         dv_18     vcm   sky130_fd_pr__nfet_01v8 W=4     L=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMK16      g         g         dv_18     vcm   sky130_fd_pr__nfet_01v8 W=4     L=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMK17      g         g         dv_18     vcm   sky130_fd_pr__nfet_01v8 W=4     L=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPD_0     mpd_1     pt        vdd       vdd   sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58 as=0.58 pd=4.58 ps=4.58 $ divider current
-XMPD_1     g         pt        mpd_1     vdd   sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPD_0     mpd_1     nb        vdd       vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58 $ divider current, one fold unit
+XMPD_1     mpd_2     nb        mpd_1     vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPD_2     mpd_3     nb        mpd_2     vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPD_3     g         nb        mpd_3     vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* common mode of a and b
-XMCA       pc        a         cc        vss   sky130_fd_pr__nfet_01v8 W=4     L=4   ad=1.16 as=1.16 pd=8.58 ps=8.58 $ detector
-XMCB       pc        b         cc        vss   sky130_fd_pr__nfet_01v8 W=4     L=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMCR1      vdd       vref      cc        vss   sky130_fd_pr__nfet_01v8 W=4     L=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMCR2      vdd       vref      cc        vss   sky130_fd_pr__nfet_01v8 W=4     L=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMFV       vdd       dv_18     vref      vss   sky130_fd_pr__nfet_01v8 W=40    L=2   ad=11.6 as=11.6 pd=80.58 ps=80.58 $ at the NMOS replica density, vref about 0.15 V above sa
-XMPC       pc        pc        vdd       vdd   sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58 as=0.58 pd=4.58 ps=4.58 $ detector load
-XMPCC      vctn      pc        vdd       vdd   sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy into the sink master
-XMLC_0     mlc_1     vctn      vss       vss   sky130_fd_pr__nfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sink master
-XMLC_1     vctn      vctn      mlc_1     vss   sky130_fd_pr__nfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMLA_0     mla_1     vctn      vss       vss   sky130_fd_pr__nfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sink unit a side
-XMLA_1     a         vctn      mla_1     vss   sky130_fd_pr__nfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMLB_0     mlb_1     vctn      vss       vss   sky130_fd_pr__nfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMLB_1     b         vctn      mlb_1     vss   sky130_fd_pr__nfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+* ------------------------------------------------------------------------------
+* Replica tail chain
+* ------------------------------------------------------------------------------
 
-* error amplifier
-XMEA       vdd       a         ce        vss   sky130_fd_pr__nfet_01v8 W=10    L=4   ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMEB       pe        b         ce        vss   sky130_fd_pr__nfet_01v8 W=10    L=4   ad=2.9 as=2.9 pd=20.58 ps=20.58 $ servo current into the chain
-XMPE       pe        pe        vdd       vdd   sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPEC      nd        pe        vdd       vdd   sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* start-up
-XMPT       pt        pt        vdd       vdd   sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58 as=0.58 pd=4.58 ps=4.58 $ start-up master
-XMPL_0     mpl_1     pt        vdd       vdd   sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58 as=0.58 pd=4.58 ps=4.58 $ leak into the chain, 0.2 nA
-XMPL_1     mpl_2     pt        mpl_1     vdd   sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPL_2     mpl_3     pt        mpl_2     vdd   sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPL_3     nd        pt        mpl_3     vdd   sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPU_0     mpu_1     pt        vdd       vdd   sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pull-up of the detector
-XMPU_1     mpu_2     pt        mpu_1     vdd   sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPU_2     mpu_3     pt        mpu_2     vdd   sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPU_3     su        pt        mpu_3     vdd   sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMSI       su        a         vss       vss   sky130_fd_pr__nfet_01v8 W=1     L=20  ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off only while a sits below about 0.35 V
-XMSJ       vdd       su        nd        vss   sky130_fd_pr__nfet_01v8 W=0.5   L=20  ad=0.145 as=0.145 pd=1.58 ps=1.58 $ drives the chain until a rises
-
-* servo current into the ibw master
-XMD_0      md_1      nd        vss       vss   sky130_fd_pr__nfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode unit
-XMD_1      nd        nd        md_1      vss   sky130_fd_pr__nfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMO_0      mo_1      nd        vss       vss   sky130_fd_pr__nfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy unit, 1:1 into the ibw master
-XMO_1      iout      nd        mo_1      vss   sky130_fd_pr__nfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* replica tail chain, a copy of the sections' own
+* A fourth ibw copy returns through a diode unit and copy units, as in a
+* section, to the master of the replica tails.
 XMW_0      mw_1      iw        vss       vss   sky130_fd_pr__nfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58 $ ibw diode unit
 XMW_1      iw        iw        mw_1      vss   sky130_fd_pr__nfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMC1_0     mc1_1     iw        vss       vss   sky130_fd_pr__nfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy unit, three in all
+XMC1_0     mc1_1     iw        vss       vss   sky130_fd_pr__nfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy unit, 1 in all
 XMC1_1     pbr       iw        mc1_1     vss   sky130_fd_pr__nfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMC2_0     mc2_1     iw        vss       vss   sky130_fd_pr__nfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMC2_1     pbr       iw        mc2_1     vss   sky130_fd_pr__nfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMC3_0     mc3_1     iw        vss       vss   sky130_fd_pr__nfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMC3_1     pbr       iw        mc3_1     vss   sky130_fd_pr__nfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMMA_0     mma_1     pbr       vdd       vdd   sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58 as=0.58 pd=4.58 ps=4.58 $ master of the replica tails, 1:1 in the same array
+XMMA_0     mma_1     pbr       vdd       vdd   sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58 as=0.58 pd=4.58 ps=4.58 $ master of the replica tails, 6 stacks
 XMMA_1     mma_2     pbr       mma_1     vdd   sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMMA_2     mma_3     pbr       mma_2     vdd   sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMMA_3     pbr       pbr       mma_3     vdd   sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -168,34 +293,35 @@ XMMD_0     mmd_1     pbr       vdd       vdd   sky130_fd_pr__pfet_01v8 W=2     L
 XMMD_1     mmd_2     pbr       mmd_1     vdd   sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMMD_2     mmd_3     pbr       mmd_2     vdd   sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMMD_3     pbr       pbr       mmd_3     vdd   sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMME_0     mme_1     pbr       vdd       vdd   sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMME_1     mme_2     pbr       mme_1     vdd   sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMME_2     mme_3     pbr       mme_2     vdd   sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMME_3     pbr       pbr       mme_3     vdd   sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMMF_0     mmf_1     pbr       vdd       vdd   sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMMF_1     mmf_2     pbr       mmf_1     vdd   sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMMF_2     mmf_3     pbr       mmf_2     vdd   sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMMF_3     pbr       pbr       mmf_3     vdd   sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* integrator and common-mode capacitance
-XCAB a b sky130_fd_pr__cap_mim_m3_1 W=70.7 L=70.7
-XCA a vss sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4
-XCB b vss sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4
+* ------------------------------------------------------------------------------
+* Wire loads
+* ------------------------------------------------------------------------------
 
-* wire loads
-Cw_a       a       vss 10f
-Cw_b       b       vss 10f
-Cw_sa      sa      vss 3f
-Cw_sb      sb      vss 3f
-Cw_spw     spw     vss 3f
-Cw_snw     snw     vss 3f
-Cw_vctn    vctn    vss 5f
-Cw_pc      pc      vss 2f
-Cw_cc      cc      vss 2f
-Cw_ce      ce      vss 2f
-Cw_vref    vref    vss 3f
-Cw_pt      pt      vss 5f
-Cw_pe      pe      vss 3f
-Cw_nd      nd      vss 5f
-Cw_iw      iw      vss 5f
-Cw_pbr     pbr     vss 5f
-Cw_g       g       vss 5f
-Cw_dv_18   dv_18   vss 5f
-Cw_dv_14   dv_14   vss 3f
-Cw_dv_2    dv_2    vss 3f
-Cw_su      su      vss 2f
-Cw_iin     iin     vss 5f
+Cw_sw       sw       vss 2f
+Cw_kick     kick     vss 2f
+Cw_na       na       vss 5f
+Cw_nb       nb       vss 5f
+Cw_cx       cx       vss 10f
+Cw_cy       cy       vss 10f
+Cw_sa       sa       vss 3f
+Cw_sb       sb       vss 3f
+Cw_spw      spw      vss 3f
+Cw_snw      snw      vss 3f
+Cw_iw       iw       vss 5f
+Cw_pbr      pbr      vss 5f
+Cw_g        g        vss 5f
+Cw_dv_18    dv_18    vss 5f
+Cw_dv_14    dv_14    vss 3f
+Cw_dv_2     dv_2     vss 3f
+Cw_iin      iin      vss 5f
 
 .ends gm_servo
