@@ -7,14 +7,19 @@
 * iout sinks the enabled branches and carries no base current. It must be
 * held above vss from outside (a cascode source in bias). No device uses vdd.
 
-* unit
-XMD        iin       iin    vss       vss  sky130_fd_pr__nfet_01v8 W=1     L=20  ad=0.29   as=0.29   pd=2.58   ps=2.58 $ 30 to 230 pA, gm/ID 25, 3.5% pair sigma
+* The input diode is four units, so one step is a quarter of iin. That keeps
+* the unit mirrors in bias at a current they copy well while each DAC's step
+* follows its master down to a quarter.
+XMD_0      iin       iin    vss       vss  sky130_fd_pr__nfet_01v8 W=1     L=20  ad=0.29   as=0.29   pd=2.58   ps=2.58 $ diode, four units of 14 to 104 pA, gm/ID 25
+XMD_1      iin       iin    vss       vss  sky130_fd_pr__nfet_01v8 W=1     L=20  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMD_2      iin       iin    vss       vss  sky130_fd_pr__nfet_01v8 W=1     L=20  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMD_3      iin       iin    vss       vss  sky130_fd_pr__nfet_01v8 W=1     L=20  ad=0.29   as=0.29   pd=2.58   ps=2.58
 
 * The switches are not weighted. Each is in triode when on, and one minimum
 * switch per bit keeps the off leakage to that of five switches.
 
 * bit 0
-XM0_0      x0        iin    vss       vss  sky130_fd_pr__nfet_01v8 W=1     L=20  ad=0.29   as=0.29   pd=2.58   ps=2.58 $ unit copy
+XM0_0      x0        iin    vss       vss  sky130_fd_pr__nfet_01v8 W=1     L=20  ad=0.29   as=0.29   pd=2.58   ps=2.58 $ unit copy, 2.1% sigma against the diode
 XS0        iout      b0     x0        vss  sky130_fd_pr__nfet_01v8 W=0.5   L=20  ad=0.145  as=0.145  pd=1.58   ps=1.58 $ 0.2 pA off at 70 C
 
 * bit 1
