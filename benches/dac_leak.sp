@@ -3,9 +3,16 @@ Rathmo trim DAC output with every switch off
 * dac_leak.sp : trim DAC leakage with every switch off
 * ------------------------------------------------------------------------------
 
-* Each DAC gets the unit that bias gives it at F = 0 with Iref = 11.43 nA
-* (70 C). The default gmin of 1e-12 S alone would add several picoamperes
-* across the reverse-biased drains.
+* Each DAC gets the input current that bias gives it at 70 C (Iref = 11.43 nA)
+* and F = 0, where the gain step is smallest. Its diode is four units, so its
+* LSB is a quarter of that input.
+*
+*   DAC    input                       input      LSB        master
+*   f0     0.0357 Iref                 408.1 pA   102.0 pA   If/4
+*   gain   0.00878 If, If = 0.709 Iref  71.2 pA    17.8 pA   Ig/4
+*
+* The default gmin of 1e-12 S alone would add several picoamperes across the
+* reverse-biased drains.
 .option gmin=1e-15
 
 * ------------------------------------------------------------------------------
@@ -16,11 +23,11 @@ Vdd     vdd     0  {vdd}
 Vlsb    lsb     0  0
 Voff    off     0  0
 
-Iunit_f vdd  unit_f  228.5p
-Iunit_g vdd  unit_g  39.42p
+Iunit_f vdd  unit_f  408.1p
+Iunit_g vdd  unit_g  71.17p
 
 * Both outputs are held at 0.40 V, just above the level that the DAC cascodes
-* in bias give them with every bit off (0.37 to 0.39 V at 70 C).
+* in bias give them with every bit off.
 Vout_f  out_f   0  0.40
 Vout_g  out_g   0  0.40
 
@@ -53,9 +60,13 @@ let leak_g = $off_g_amps / on_g
 let leak = (leak_f + leak_g + abs(leak_f - leak_g)) / 2
 let lsb_f_pa = 1e12 * on_f
 let lsb_g_pa = 1e12 * on_g
+let leak_f_pa = 1e12 * $off_f_amps
+let leak_g_pa = 1e12 * $off_g_amps
 
 echo "lsb_f_pa = $&lsb_f_pa"
 echo "lsb_g_pa = $&lsb_g_pa"
+echo "leak_f_pa = $&leak_f_pa"
+echo "leak_g_pa = $&leak_g_pa"
 echo "leak_f_lsb = $&leak_f"
 echo "leak_g_lsb = $&leak_g"
 echo "leak_lsb = $&leak"
