@@ -49,9 +49,10 @@ PARALLEL_RUNS      = 2
 # Deck parts
 # ------------------------------------------------------------------------------
 
-def reference_current(corner):
+def bias_current(corner):
+    """ibc, half the PTAT reference."""
     kelvin = spice.corner_settings(corner)["temp"] + 273.15
-    return 10e-9 * kelvin / 300.15
+    return 0.5 * 10e-9 * kelvin / 300.15
 
 
 def pwl(points):
@@ -79,11 +80,11 @@ def deck(corner, stimulus, control, seed=None):
 {spice.standard_cell("sky130_fd_sc_hd__inv_1")}
 .option gmin=1e-15
 
-* supplies, the reference and the load inverter on their own sources
+* supplies, the bias and the load inverter on their own sources
 Vdd    vdd    0 {vdd}
 Vbias  vbias  0 {vdd}
 Vlogic vlogic 0 {vdd}
-Iref   vbias  ib {reference_current(corner):.4e}
+Ibc    vbias  ib {bias_current(corner):.4e}
 
 * filter output and threshold through a real source impedance
 {stimulus}
