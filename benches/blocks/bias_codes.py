@@ -146,7 +146,9 @@ def idle_control(corner):
 def startup_control():
     # Bits ramp with the supply. A figure is the last time a signal sits outside
     # its band around the final value, counted from the start of the ramp.
-    lines = [f"tran 0.05m {STARTUP_MS}m 0 0.05m uic"]
+    # Gear integration, because the trapezoidal rule left a 2% current ringing
+    # from step to step on the settled ibg1 load at slow_cold.
+    lines = ["option method=gear", f"tran 0.05m {STARTUP_MS}m 0 0.05m uic"]
     bands = (("ibf1", "i(Vm_ibf1)", "0.01 * abs(final_ibf1)"),
              ("ibg1", "i(Vm_ibg1)", "0.01 * abs(final_ibg1)"),
              ("ifs", "i(Vm_ifs)", "0.01 * abs(final_ifs)"),
