@@ -21,7 +21,7 @@ XMNF       zf        iref   vss       vss  sky130_fd_pr__nfet_01v8 W=11.85 L=20 
 XMCF       pf        vcas   zf        vss  sky130_fd_pr__nfet_01v8 W=7.1   L=2     ad=2.059  as=2.059  pd=14.78  ps=14.78
 XMNC       zc        iref   vss       vss  sky130_fd_pr__nfet_01v8 W=13.48 L=16    ad=3.909  as=3.909  pd=27.54  ps=27.54 $ Iref/4 into the pr master, W/L a quarter of XMNR
 XMCC       pr        vcas   zc        vss  sky130_fd_pr__nfet_01v8 W=10    L=2     ad=2.9    as=2.9    pd=20.58  ps=20.58
-XMNU       zu        iref   vss       vss  sky130_fd_pr__nfet_01v8 W=8.55  L=20    ad=2.479  as=2.479  pd=17.68  ps=17.68 $ 0.122 Iref into the pu diodes
+XMNU       zu        iref   vss       vss  sky130_fd_pr__nfet_01v8 W=8.55  L=20    ad=2.479  as=2.479  pd=17.68  ps=17.68 $ 0.127 Iref into the pu diodes
 XMCU       pu        vcas   zu        vss  sky130_fd_pr__nfet_01v8 W=4.9   L=2     ad=1.421  as=1.421  pd=10.38  ps=10.38
 
 * ------------------------------------------------------------------------------
@@ -66,10 +66,17 @@ XMPSB_1    mpsb_2    pf     mpsb_1    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20 
 XMPSB_2    mpsb_3    pf     mpsb_2    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20    ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMPSB_3    ifs       pf     mpsb_3    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20    ad=0.58   as=0.58   pd=4.58   ps=4.58
 
-XMPN_0     mpn_1     pf     vdd       vdd  sky130_fd_pr__pfet_01v8 W=2     L=20    ad=0.58   as=0.58   pd=4.58   ps=4.58 $ If/8 into the gain reference
-XMPN_1     mpn_2     pf     mpn_1     vdd  sky130_fd_pr__pfet_01v8 W=2     L=20    ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMPN_2     mpn_3     pf     mpn_2     vdd  sky130_fd_pr__pfet_01v8 W=2     L=20    ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMPN_3     nf        pf     mpn_3     vdd  sky130_fd_pr__pfet_01v8 W=2     L=20    ad=0.58   as=0.58   pd=4.58   ps=4.58
+* The gain reference takes two stacks rather than one, which holds the
+* mismatch of Ig/If at 1.3% sigma instead of 1.9%.
+XMPNA_0    mpna_1    pf     vdd       vdd  sky130_fd_pr__pfet_01v8 W=2     L=20    ad=0.58   as=0.58   pd=4.58   ps=4.58 $ If/4 into the gain reference, two stacks
+XMPNA_1    mpna_2    pf     mpna_1    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20    ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPNA_2    mpna_3    pf     mpna_2    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20    ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPNA_3    nf        pf     mpna_3    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20    ad=0.58   as=0.58   pd=4.58   ps=4.58
+
+XMPNB_0    mpnb_1    pf     vdd       vdd  sky130_fd_pr__pfet_01v8 W=2     L=20    ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPNB_1    mpnb_2    pf     mpnb_1    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20    ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPNB_2    mpnb_3    pf     mpnb_2    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20    ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPNB_3    nf        pf     mpnb_3    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20    ad=0.58   as=0.58   pd=4.58   ps=4.58
 
 XDACF      uf        df     f0 f1 f2 f3 f4 vdd vss trim_dac
 XMCDF      pf        vcas   df        vss  sky130_fd_pr__nfet_01v8 W=7.6   L=2     ad=2.204  as=2.204  pd=15.78  ps=15.78 $ holds the DAC drains near zr at mid code
@@ -78,11 +85,11 @@ XMCDF      pf        vcas   df        vss  sky130_fd_pr__nfet_01v8 W=7.6   L=2  
 * Gain trim and Ig outputs
 * ------------------------------------------------------------------------------
 
-XMNN       zn        nf     vss       vss  sky130_fd_pr__nfet_01v8 W=14    L=8     ad=4.06   as=4.06   pd=28.58  ps=28.58 $ If/8 from XMPN
-XMCN       nf        vcas   zn        vss  sky130_fd_pr__nfet_01v8 W=20    L=2     ad=5.8    as=5.8    pd=40.58  ps=40.58
-XMNG       zg        nf     vss       vss  sky130_fd_pr__nfet_01v8 W=23.455 L=8     ad=6.802  as=6.802  pd=47.49  ps=47.49 $ base of the Ig master, 0.8448 If / 4
+XMNN       zn        nf     vss       vss  sky130_fd_pr__nfet_01v8 W=28    L=8     ad=8.12   as=8.12   pd=56.58  ps=56.58 $ If/4 from XMPNA and XMPNB
+XMCN       nf        vcas   zn        vss  sky130_fd_pr__nfet_01v8 W=40    L=2     ad=11.6   as=11.6   pd=80.58  ps=80.58
+XMNG       zg        nf     vss       vss  sky130_fd_pr__nfet_01v8 W=23.64 L=8     ad=6.856  as=6.856  pd=47.86  ps=47.86 $ base of the Ig master, 0.8448 If / 4
 XMCG       pg        vcas   zg        vss  sky130_fd_pr__nfet_01v8 W=33.8  L=2     ad=9.802  as=9.802  pd=68.18  ps=68.18
-XMNV       zv        nf     vss       vss  sky130_fd_pr__nfet_01v8 W=7     L=20    ad=2.03   as=2.03   pd=14.58  ps=14.58 $ 0.025 If into the pv diodes
+XMNV       zv        nf     vss       vss  sky130_fd_pr__nfet_01v8 W=7     L=20    ad=2.03   as=2.03   pd=14.58  ps=14.58 $ 0.026 If into the pv diodes
 XMCV       pv        vcas   zv        vss  sky130_fd_pr__nfet_01v8 W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58
 
 * The master is one stack and carries Ig/4, the current of each output. At
@@ -176,7 +183,7 @@ XMPT2_3    ibt       pr     mpt2_3    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20 
 * ------------------------------------------------------------------------------
 
 * Two L = 8 diode stacks at 0.063 Iref each give 0.025 Iref in an L = 20 copy.
-* The L = 13.71 copy gives 0.0357 Iref into the f0 DAC, whose diode is four
+* The L = 13.71 copy gives 0.037 Iref into the f0 DAC, whose diode is four
 * units, so one step of the If master is a quarter of it.
 XMPU0_0    mpu0_1    pu     vdd       vdd  sky130_fd_pr__pfet_01v8 W=2     L=8     ad=0.58   as=0.58   pd=4.58   ps=4.58 $ 0.063 Iref, gm/ID 17
 XMPU0_1    mpu0_2    pu     mpu0_1    vdd  sky130_fd_pr__pfet_01v8 W=2     L=8     ad=0.58   as=0.58   pd=4.58   ps=4.58
@@ -203,9 +210,9 @@ XMPUC_1    mpuc_2    pu     mpuc_1    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20 
 XMPUC_2    mpuc_3    pu     mpuc_2    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20    ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMPUC_3    vcas      pu     mpuc_3    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20    ad=0.58   as=0.58   pd=4.58   ps=4.58
 
-* Two L = 8 diode stacks at 0.0125 If each, and an L = 11.63 copy of
-* 0.00878 If into the gain DAC, four steps of the Ig master.
-XMPV0_0    mpv0_1    pv     vdd       vdd  sky130_fd_pr__pfet_01v8 W=2     L=8     ad=0.58   as=0.58   pd=4.58   ps=4.58 $ 0.0125 If, gm/ID 20
+* Two L = 8 diode stacks at 0.013 If each, and an L = 11.54 copy of
+* 0.0088 If into the gain DAC, four steps of the Ig master.
+XMPV0_0    mpv0_1    pv     vdd       vdd  sky130_fd_pr__pfet_01v8 W=2     L=8     ad=0.58   as=0.58   pd=4.58   ps=4.58 $ 0.013 If, gm/ID 20
 XMPV0_1    mpv0_2    pv     mpv0_1    vdd  sky130_fd_pr__pfet_01v8 W=2     L=8     ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMPV0_2    mpv0_3    pv     mpv0_2    vdd  sky130_fd_pr__pfet_01v8 W=2     L=8     ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMPV0_3    pv        pv     mpv0_3    vdd  sky130_fd_pr__pfet_01v8 W=2     L=8     ad=0.58   as=0.58   pd=4.58   ps=4.58
@@ -215,10 +222,10 @@ XMPV1_1    mpv1_2    pv     mpv1_1    vdd  sky130_fd_pr__pfet_01v8 W=2     L=8  
 XMPV1_2    mpv1_3    pv     mpv1_2    vdd  sky130_fd_pr__pfet_01v8 W=2     L=8     ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMPV1_3    pv        pv     mpv1_3    vdd  sky130_fd_pr__pfet_01v8 W=2     L=8     ad=0.58   as=0.58   pd=4.58   ps=4.58
 
-XMPVG_0    mpvg_1    pv     vdd       vdd  sky130_fd_pr__pfet_01v8 W=2     L=11.633 ad=0.58   as=0.58   pd=4.58   ps=4.58 $ gain DAC input, four steps; the step spans the gain's mismatch with 4 codes spare
-XMPVG_1    mpvg_2    pv     mpvg_1    vdd  sky130_fd_pr__pfet_01v8 W=2     L=11.633 ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMPVG_2    mpvg_3    pv     mpvg_2    vdd  sky130_fd_pr__pfet_01v8 W=2     L=11.633 ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMPVG_3    ug        pv     mpvg_3    vdd  sky130_fd_pr__pfet_01v8 W=2     L=11.633 ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPVG_0    mpvg_1    pv     vdd       vdd  sky130_fd_pr__pfet_01v8 W=2     L=11.54 ad=0.58   as=0.58   pd=4.58   ps=4.58 $ gain DAC input, four steps; the step spans the gain's mismatch with 4 codes spare
+XMPVG_1    mpvg_2    pv     mpvg_1    vdd  sky130_fd_pr__pfet_01v8 W=2     L=11.54 ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPVG_2    mpvg_3    pv     mpvg_2    vdd  sky130_fd_pr__pfet_01v8 W=2     L=11.54 ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPVG_3    ug        pv     mpvg_3    vdd  sky130_fd_pr__pfet_01v8 W=2     L=11.54 ad=0.58   as=0.58   pd=4.58   ps=4.58
 
 * internal vcm reference, n-well on vdd
 XMVCM      vss       vss    vcmi      vdd  sky130_fd_pr__pfet_01v8 W=10    L=1     ad=2.9    as=2.9    pd=20.58  ps=20.58 $ 0.25 nA, gm/ID 30
