@@ -26,8 +26,8 @@ Voff    off     0  0
 Iunit_f vdd  unit_f  408.1p
 Iunit_g vdd  unit_g  71.17p
 
-* Both outputs are held at 0.40 V, just above the level that the DAC cascodes
-* in bias give them with every bit off.
+* Both outputs are held at 0.40 V, the level that the DAC cascodes in bias
+* give them with every bit off (0.37 V to 0.41 V over the corners).
 Vout_f  out_f   0  0.40
 Vout_g  out_g   0  0.40
 
