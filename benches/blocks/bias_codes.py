@@ -60,7 +60,7 @@ def vcm_buffer_supply_devices():
 def testbench(corner, title, ramp=False, **header):
     # Every output ends in a unit diode. pw, which the gm servo sinks in the
     # channel, is drawn by a stack of four units gated from the ifs load,
-    # about If/16.
+    # 0.9 nA at tt as from the servo.
     settings = spice.CORNERS[corner]
     supply = f"pwl(0 0 {RAMP_MS}m {{vdd}})" if ramp else "{vdd}"
     lines = [title,
