@@ -99,9 +99,9 @@ def deck(env, temp, vdd, f_code, g_code, signal, control, vdiff=0.0, ten=False):
             f".control\nset num_threads=1\n{control}\n.endc\n.end\n")
 
 
-def simulate(env, name, text):
+def simulate(env, name, text, guess=""):
     folder = Path(env["SIGNOFF_DIR"])
-    text = spice.with_nodesets(text, folder, name)
+    text = spice.with_nodesets(text, folder, name, guess)
     found = spice.figures(spice.run(text, folder, name))
     if "draw_measure_v" in found:
         print(f"draw_measure_v = {found['draw_measure_v']:.9g}")
@@ -352,38 +352,56 @@ echo "idd_na = $&idd_na"
 # vcm pin under load
 # ------------------------------------------------------------------------------
 
-LOAD_A = 10e-9
+LEAKS_NA = (1, 3, 10)
 PIN_CODE = 16
 
 
-def vcm_buffer(env):
-    """vcm pin error with 10 nA sourced from it and sunk into it, at F = G = 16."""
-    temp, vdd = corner(env)
-    control = ["op", "let offset_mv = 1e3*(v(vcm) - v(xdut.xbias.vcmi))",
-               'echo "offset_mv = $&offset_mv"']
-    for name, load in (("idle", 0.0), ("source", LOAD_A), ("sink", -LOAD_A)):
-        control += [f"alter iload dc={load:g}", "op",
-                    f'echo "vcm_{name}_v = $&v(vcm)"',
-                    "let residue = 1e3*abs(v(inp) - v(vcm))",
-                    f'echo "residue_{name}_p_mv = $&residue"',
-                    "let residue = 1e3*abs(v(inn) - v(vcm))",
-                    f'echo "residue_{name}_n_mv = $&residue"']
-    source = "Vsig sig 0 dc 0\nIload vcm 0 dc 0\n"
-    found, _ = simulate(env, "vcm_buffer", deck(env, temp, vdd, PIN_CODE, PIN_CODE, source,
-                                                "\n".join(control) + "\n", vdiff=0.0))
+def leakage(rail, nanoamps):
+    """A DC leakage between the vcm pin and one rail, present from the start."""
+    if rail == "vdd":
+        return f"Ileak vdd vcm dc {nanoamps}n\n"
+    return f"Ileak vcm 0 dc {nanoamps}n\n"
 
-    # The input pins have no DC path but the 10 MOhm returns, so a DC solution
-    # holds them on vcm.
-    for name in ("idle", "source", "sink"):
-        if max(need(found, f"residue_{name}_{side}_mv", "vcm_buffer") for side in "pn") > 1:
+
+def vcm_buffer(env):
+    """vcm pin error under a DC leakage of 1, 3 and 10 nA to each rail, at F = G = 16.
+
+    Each point finds its own operating point at 1e-15 S with the leakage in
+    place. The first pass of a loaded point starts from the unloaded part's
+    solution, because from the kit's start values source stepping at 1e-12 S
+    can stop on a point that is no solution at the benches' gmin.
+    """
+    temp, vdd = corner(env)
+    control = "\n".join(["op", 'echo "vcm_v = $&v(vcm)"',
+                         "let offset_mv = 1e3*(v(vcm) - v(xdut.xbias.vcmi))",
+                         'echo "offset_mv = $&offset_mv"',
+                         "let residue = 1e3*max(abs(v(inp) - v(vcm)), abs(v(inn) - v(vcm)))",
+                         'echo "residue_mv = $&residue"']) + "\n"
+    points = [("idle", "")] + [(f"{rail}_{na}", leakage(rail, na))
+                               for rail in ("vss", "vdd") for na in LEAKS_NA]
+    levels = {}
+    guess = ""
+    for name, load in points:
+        run = f"vcm_{name}"
+        found, folder = simulate(env, run, deck(env, temp, vdd, PIN_CODE, PIN_CODE,
+                                                "Vsig sig 0 dc 0\n" + load, control, vdiff=0.0),
+                                 guess)
+
+        # The input pins have no DC path but the 10 MOhm returns, so a DC
+        # solution holds them on vcm.
+        if need(found, "residue_mv", run) > 1:
             raise SystemExit(f"vcm_buffer: the {name} point is not a DC solution")
-    idle = need(found, "vcm_idle_v", "vcm_buffer")
-    source_mv = (need(found, "vcm_source_v", "vcm_buffer") - idle) * 1e3
-    sink_mv = (need(found, "vcm_sink_v", "vcm_buffer") - idle) * 1e3
+        levels[name] = need(found, "vcm_v", run)
+        if name == "idle":
+            print(f"offset_mv = {need(found, 'offset_mv', run):.4g}")
+            guess = spice.nodeset_lines(spice.read_raw(folder / f"{run}_nodeset.raw"))
+
+    idle = levels.pop("idle")
     print(f"vcm_idle_v = {idle:.6g}")
-    print(f"err_source_mv = {source_mv:.4g}")
-    print(f"err_sink_mv = {sink_mv:.4g}")
-    print(f"err_max_mv = {max(abs(source_mv), abs(sink_mv)):.4g}")
+    errors = {name: (level - idle) * 1e3 for name, level in levels.items()}
+    for name, error in errors.items():
+        print(f"err_{name}_mv = {error:.4g}")
+    print(f"err_max_mv = {max(abs(error) for error in errors.values()):.4g}")
 
 
 # ------------------------------------------------------------------------------

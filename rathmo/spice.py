@@ -90,6 +90,7 @@ Rlp  sp  inp 1k
 Rln  sn  inn 1k
 Cpp  inp 0 2p
 Cpn  inn 0 2p
+Cpv  vcm 0 2p
 
 * threshold, floating on the vcm pin
 Vthp thp vcm 0.1
@@ -185,27 +186,35 @@ def run(deck_text, folder, name="run", timeout=1800):
 NODESET_GMINS = ("1e-12", "1e-10", "1e-8")
 
 
-def operating_nodesets(deck_text, folder, name):
-    """Node voltages of the deck's circuit at the first gmin that converges, as .nodeset lines."""
+def nodeset_lines(values):
+    """Node voltages of a raw file's vectors as .nodeset lines."""
+    return "".join(f".nodeset {vector}={value:.9g}\n" for vector, value in values.items()
+                   if vector.startswith("v(") and "#" not in vector)
+
+
+def operating_nodesets(deck_text, folder, name, guess=""):
+    """Node voltages of the deck's circuit at the first gmin that converges, as .nodeset lines.
+
+    A guess, as .nodeset lines, starts the first pass from a neighbouring
+    solution of the same circuit, such as the unloaded part for a loaded one.
+    """
     start = deck_text.index(".control")
     failures = []
     for gmin in NODESET_GMINS:
-        probe = (deck_text[:start] + ".control\nset num_threads=1\nset filetype=ascii\n"
+        probe = (deck_text[:start] + guess + ".control\nset num_threads=1\nset filetype=ascii\n"
                  f"option gmin={gmin}\nop\nwrite {name}.raw\n.endc\n.end\n")
         try:
             run(probe, folder, name)
         except SimulationError as error:
             failures.append(f"gmin {gmin}: {error}")
             continue
-        values = read_raw(Path(folder) / f"{name}.raw")
-        return "".join(f".nodeset {vector}={value:.9g}\n" for vector, value in values.items()
-                       if vector.startswith("v(") and "#" not in vector)
+        return nodeset_lines(read_raw(Path(folder) / f"{name}.raw"))
     raise SimulationError("no operating point for the nodesets; " + "; ".join(failures))
 
 
-def with_nodesets(deck_text, folder, name):
+def with_nodesets(deck_text, folder, name, guess=""):
     """The deck with the node voltages of a first pass set before its control block."""
-    lines = operating_nodesets(deck_text, folder, f"{name}_nodeset")
+    lines = operating_nodesets(deck_text, folder, f"{name}_nodeset", guess)
     start = deck_text.index(".control")
     return deck_text[:start] + lines + deck_text[start:]
 
