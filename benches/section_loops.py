@@ -19,6 +19,7 @@ SECTION = "bpf_section"
 F_CODES = (0, 31)
 F0_CODE = 16
 G_CODE  = 16
+IW_IF   = 0.073
 
 # loop name: cmfb instance and the node pair its detector reads
 LOOPS = {
@@ -93,16 +94,16 @@ def opened(lines, loop):
 # ------------------------------------------------------------------------------
 
 def bias(tag):
-    """If, Ig and Iw for one section from the bench reference.
+    """ibf, ibg and ibw of one section from the bench reference.
 
-    The core copies ibw four times into the pb master, so Iw = 0.085 If puts
-    0.34 If in every ota_fb tail, the current the fixed If copy gave them
-    before the gm servo took over.
+    ibf is If/8 and ibg is Ig/4, as the bias block delivers them. The core
+    copies ibw twice into the pb master, and Iw = 0.073 If is the ratio that
+    the gm servo delivers at tt.
     """
     i_f = f"iref*({trim.F_BASE}+{trim.F_STEP}*fcode)"
-    return (f"Ibf{tag} vdd ibf{tag} {{{i_f}}}\n"
-            f"Ibg{tag} vdd ibg{tag} {{{i_f}*{float(trim.gain_current(G_CODE)):.6g}}}\n"
-            f"Ibw{tag} vdd ibw{tag} {{0.085*{i_f}}}\n")
+    return (f"Ibf{tag} vdd ibf{tag} {{{i_f}/8}}\n"
+            f"Ibg{tag} vdd ibg{tag} {{{i_f}*{float(trim.gain_current(G_CODE)):.6g}/4}}\n"
+            f"Ibw{tag} vdd ibw{tag} {{{IW_IF}*{i_f}}}\n")
 
 
 def deck(env, netlist, ports):

@@ -40,35 +40,38 @@ XMPFB_1    mpfb_2    pf     mpfb_1    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20 
 XMPFB_2    mpfb_3    pf     mpfb_2    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMPFB_3    pf        pf     mpfb_3    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
 
-XMPF1A_0   mpf1a_1   pf     vdd       vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMPF1A_1   mpf1a_2   pf     mpf1a_1   vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMPF1A_2   mpf1a_3   pf     mpf1a_2   vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMPF1A_3   ibf1      pf     mpf1a_3   vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+* If/2 to If/8: one copy into a four-unit NMOS diode, one unit back through a
+* PMOS diode stack, and one stack to each section
+XMPFH_0    mpfh_1    pf     vdd       vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58 $ If/2 into the divider
+XMPFH_1    mpfh_2    pf     mpfh_1    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPFH_2    mpfh_3    pf     mpfh_2    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPFH_3    nf4       pf     mpfh_3    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
 
-XMPF1B_0   mpf1b_1   pf     vdd       vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMPF1B_1   mpf1b_2   pf     mpf1b_1   vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMPF1B_2   mpf1b_3   pf     mpf1b_2   vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMPF1B_3   ibf1      pf     mpf1b_3   vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMNF4_0    nf4       nf4    vss       vss  sky130_fd_pr__nfet_01v8 W=7     L=20  ad=2.03   as=2.03   pd=14.58  ps=14.58 $ diode, four units
+XMNF4_1    nf4       nf4    vss       vss  sky130_fd_pr__nfet_01v8 W=7     L=20  ad=2.03   as=2.03   pd=14.58  ps=14.58
+XMNF4_2    nf4       nf4    vss       vss  sky130_fd_pr__nfet_01v8 W=7     L=20  ad=2.03   as=2.03   pd=14.58  ps=14.58
+XMNF4_3    nf4       nf4    vss       vss  sky130_fd_pr__nfet_01v8 W=7     L=20  ad=2.03   as=2.03   pd=14.58  ps=14.58
+XMNFQ      pfq       nf4    vss       vss  sky130_fd_pr__nfet_01v8 W=7     L=20  ad=2.03   as=2.03   pd=14.58  ps=14.58 $ one unit, a quarter of the copy
 
-XMPF2A_0   mpf2a_1   pf     vdd       vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMPF2A_1   mpf2a_2   pf     mpf2a_1   vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMPF2A_2   mpf2a_3   pf     mpf2a_2   vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMPF2A_3   ibf2      pf     mpf2a_3   vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPFQ_0    mpfq_1    pfq    vdd       vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58 $ diode stack of the quarter current
+XMPFQ_1    mpfq_2    pfq    mpfq_1    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPFQ_2    mpfq_3    pfq    mpfq_2    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPFQ_3    pfq       pfq    mpfq_3    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
 
-XMPF2B_0   mpf2b_1   pf     vdd       vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMPF2B_1   mpf2b_2   pf     mpf2b_1   vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMPF2B_2   mpf2b_3   pf     mpf2b_2   vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMPF2B_3   ibf2      pf     mpf2b_3   vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPFQ1_0   mpfq1_1   pfq    vdd       vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPFQ1_1   mpfq1_2   pfq    mpfq1_1   vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPFQ1_2   mpfq1_3   pfq    mpfq1_2   vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPFQ1_3   ibf1      pfq    mpfq1_3   vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
 
-XMPF3A_0   mpf3a_1   pf     vdd       vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMPF3A_1   mpf3a_2   pf     mpf3a_1   vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMPF3A_2   mpf3a_3   pf     mpf3a_2   vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMPF3A_3   ibf3      pf     mpf3a_3   vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPFQ2_0   mpfq2_1   pfq    vdd       vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPFQ2_1   mpfq2_2   pfq    mpfq2_1   vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPFQ2_2   mpfq2_3   pfq    mpfq2_2   vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPFQ2_3   ibf2      pfq    mpfq2_3   vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
 
-XMPF3B_0   mpf3b_1   pf     vdd       vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMPF3B_1   mpf3b_2   pf     mpf3b_1   vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMPF3B_2   mpf3b_3   pf     mpf3b_2   vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMPF3B_3   ibf3      pf     mpf3b_3   vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPFQ3_0   mpfq3_1   pfq    vdd       vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPFQ3_1   mpfq3_2   pfq    mpfq3_1   vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPFQ3_2   mpfq3_3   pfq    mpfq3_2   vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPFQ3_3   ibf3      pfq    mpfq3_3   vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
 
 XMPNA_0    mpna_1    pf     vdd       vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58 $ If into the gain reference
 XMPNA_1    mpna_2    pf     mpna_1    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
@@ -104,20 +107,38 @@ XMPG_1     mpg_2     pg     mpg_1     vdd  sky130_fd_pr__pfet_01v8 W=2     L=20 
 XMPG_2     mpg_3     pg     mpg_2     vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMPG_3     pg        pg     mpg_3     vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
 
-XMPG1_0    mpg1_1    pg     vdd       vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMPG1_1    mpg1_2    pg     mpg1_1    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMPG1_2    mpg1_3    pg     mpg1_2    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMPG1_3    ibg1      pg     mpg1_3    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+* Ig to Ig/4: one copy into a four-unit NMOS diode, one unit back through a
+* PMOS diode stack, and one stack to each section
+XMPGH_0    mpgh_1    pg     vdd       vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58 $ Ig into the divider
+XMPGH_1    mpgh_2    pg     mpgh_1    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPGH_2    mpgh_3    pg     mpgh_2    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPGH_3    ng4       pg     mpgh_3    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
 
-XMPG2_0    mpg2_1    pg     vdd       vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMPG2_1    mpg2_2    pg     mpg2_1    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMPG2_2    mpg2_3    pg     mpg2_2    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMPG2_3    ibg2      pg     mpg2_3    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMNG4_0    ng4       ng4    vss       vss  sky130_fd_pr__nfet_01v8 W=7     L=20  ad=2.03   as=2.03   pd=14.58  ps=14.58 $ diode, four units
+XMNG4_1    ng4       ng4    vss       vss  sky130_fd_pr__nfet_01v8 W=7     L=20  ad=2.03   as=2.03   pd=14.58  ps=14.58
+XMNG4_2    ng4       ng4    vss       vss  sky130_fd_pr__nfet_01v8 W=7     L=20  ad=2.03   as=2.03   pd=14.58  ps=14.58
+XMNG4_3    ng4       ng4    vss       vss  sky130_fd_pr__nfet_01v8 W=7     L=20  ad=2.03   as=2.03   pd=14.58  ps=14.58
+XMNGQ      pgq       ng4    vss       vss  sky130_fd_pr__nfet_01v8 W=7     L=20  ad=2.03   as=2.03   pd=14.58  ps=14.58 $ one unit, a quarter of the copy
 
-XMPG3_0    mpg3_1    pg     vdd       vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMPG3_1    mpg3_2    pg     mpg3_1    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMPG3_2    mpg3_3    pg     mpg3_2    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMPG3_3    ibg3      pg     mpg3_3    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPGQ_0    mpgq_1    pgq    vdd       vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58 $ diode stack of the quarter current
+XMPGQ_1    mpgq_2    pgq    mpgq_1    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPGQ_2    mpgq_3    pgq    mpgq_2    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPGQ_3    pgq       pgq    mpgq_3    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+
+XMPGQ1_0   mpgq1_1   pgq    vdd       vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPGQ1_1   mpgq1_2   pgq    mpgq1_1   vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPGQ1_2   mpgq1_3   pgq    mpgq1_2   vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPGQ1_3   ibg1      pgq    mpgq1_3   vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+
+XMPGQ2_0   mpgq2_1   pgq    vdd       vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPGQ2_1   mpgq2_2   pgq    mpgq2_1   vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPGQ2_2   mpgq2_3   pgq    mpgq2_2   vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPGQ2_3   ibg2      pgq    mpgq2_3   vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+
+XMPGQ3_0   mpgq3_1   pgq    vdd       vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPGQ3_1   mpgq3_2   pgq    mpgq3_1   vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPGQ3_2   mpgq3_3   pgq    mpgq3_2   vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPGQ3_3   ibg3      pgq    mpgq3_3   vdd  sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58   as=0.58   pd=4.58   ps=4.58
 
 XDACG      ug        dg     g0 g1 g2 g3 g4 vdd vss trim_dac
 XMCDG      pg        vcas   dg        vss  sky130_fd_pr__nfet_01v8 W=9.2   L=2   ad=2.668  as=2.668  pd=18.98  ps=18.98

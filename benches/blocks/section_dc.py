@@ -191,9 +191,9 @@ def probe_cell(group):
         if words and words[0].upper().startswith("XM"):
             name = words[0].upper()
             sign = 0
-            if re.fullmatch(side_a + r"[A-Z]?", name):
+            if re.fullmatch(side_a + r"[A-Z]?[0-9]?", name):
                 sign = 1
-            elif re.fullmatch(side_b + r"[A-Z]?", name):
+            elif re.fullmatch(side_b + r"[A-Z]?[0-9]?", name):
                 sign = -1
             if sign:
                 gate = f"g_{name.lower()}"
@@ -222,7 +222,7 @@ def side_areas(group):
         area = 0.0
         for line in text.splitlines():
             words = line.split()
-            if not words or not re.fullmatch(prefix + r"[A-Z]?", words[0].upper()):
+            if not words or not re.fullmatch(prefix + r"[A-Z]?[0-9]?", words[0].upper()):
                 continue
             width = float(re.search(r"\bW=([0-9.]+)", line).group(1))
             length = float(re.search(r"\bL=([0-9.]+)", line).group(1))
