@@ -72,35 +72,35 @@ EXIT       = 2.0      # band exit beyond the array, 1.2 um from any bottom plate
 # A name given twice is drawn as two parallel halves of half the width.
 # "|" leaves a wider gap, "[" and "]" enclose the devices of one n-well.
 ORDER = {
-    # OTA1: tails and loads in ABBA order, the pair and its degeneration split
-    # in halves and interdigitated, every device centred on the block
-    "ota_in": "XMT1A XMT2A XMT2B XMT1B | "
+    # OTA1: tails and loads as ABBA plus AB, the pair and its degeneration
+    # split in halves and interdigitated, every device centred on the block
+    "ota_in": "XMT1A XMT2A XMT2B XMT1B XMT1C XMT2C | "
               "XMD1 XMI1 XMD2 XMI2 XMI2 XMD2 XMI1 XMD1 | "
-              "XML1A XML2A XML2B XML1B",
+              "XML1A XML2A XML2B XML1B XML1C XML2C",
 
-    # ota_fb: one n-well for each input, mirrored about the centre. The
-    # mirror devices are split in halves, one on each side, so both diodes
-    # and both copies share the centre. Tails and loads are single W = 2 um
-    # PMOS, the narrowest with a model at L = 20 um and the width of their
-    # masters, so they stand as mirrored pairs next to the wells.
-    "ota_fb": "XMN1 XMN3 XMN4 XMN2 | XML1 XMT1 [ XMD1 XMI1 ] [ XMI2 XMD2 ] XMT2 XML2 | "
-              "XMN2 XMN4 XMN3 XMN1",
+    # ota_fb: one n-well for each input, mirrored about the centre. Every
+    # mirror device is split in halves, one on each side, each diode between
+    # its two copies, so diodes and copies share the centre. Tails and loads
+    # are single W = 2 um PMOS, the narrowest with a model at L = 20 um and
+    # the width of their masters, so they stand as mirrored pairs next to the
+    # wells.
+    "ota_fb": "XMN3A XMN1 XMN3B XMN4A XMN2 XMN4B | "
+              "XML1 XMT1 [ XMD1 XMI1 ] [ XMI2 XMD2 ] XMT2 XML2 | "
+              "XMN4B XMN2 XMN4A XMN3B XMN1 XMN3A",
 
     # ota_int: the pair as in ota_fb, mirrors and loads as unit arrays in
-    # ABBA order about the centre, upper and lower devices of each series
-    # pair mirrored across it
-    "ota_int": "XML1A XML2A XML2C XML1C | "
+    # ABBA order about the centre, each series stack mirrored across it
+    "ota_int": "XML1A0 XML2A0 XML2A1 XML1A1 XML1A2 XML2A2 XML2A3 XML1A3 | "
                "XMN1A XMN3A XMN2A XMN4A XMN4C XMN2C XMN3C XMN1C | "
                "XMT1 [ XMD1 XMI1 ] [ XMI2 XMD2 ] XMT2 | "
                "XMN1D XMN3D XMN2D XMN4D XMN4B XMN2B XMN3B XMN1B | "
-               "XML1D XML2D XML2B XML1B",
+               "XML1B3 XML2B3 XML2B2 XML1B2 XML1B1 XML2B1 XML2B0 XML1B0",
 
-    # cmfb: detector pairs mirrored about the load reference diode
-    "cmfb":   "XMA1 XMA2 XMTA XMP XMTB XMB2 XMB1",
+    # cmfb: detector pairs and tails mirrored about the load reference diode
+    "cmfb":   "XMA1 XMA2 XMTA0 XMTB0 XMP XMTB1 XMTA1 XMB2 XMB1",
 
-    # local bias of the core; the ibw diode unit sits among its four copies
-    "bias":   "XMF XMG | XMC1_0 XMC1_1 XMC2_0 XMC2_1 XMW_0 XMW_1 "
-              "XMC3_1 XMC3_0 XMC4_1 XMC4_0 | XMPB",
+    # local bias of the core; the ibw diode unit sits between its two copies
+    "bias":   "XMF XMG | XMC1_0 XMC1_1 XMW_0 XMW_1 XMC2_1 XMC2_0 | XMPB",
 }
 
 # Capacitor arrays by the nets of their two unit kinds (top plate first)
