@@ -21,8 +21,8 @@ CORNERS         = ("tt", "slow_cold", "fast_hot")
 CELLS           = ["ota_in", "ota_int", "ota_fb", "cmfb", "trim_dac", "comparator",
                    "gm_servo", "vcm_buffer", "test_buffer", "bpf_core", "bpf_section",
                    "bias", "rathmo"]
-F_CODE          = 16
-G_CODE          = 16
+F_CODE          = 9
+G_CODE          = 3
 THRESHOLD       = 0.2       # V, thp - thn
 LEAD            = 1e3       # ohm
 
