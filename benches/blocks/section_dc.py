@@ -9,6 +9,7 @@ import re
 import statistics
 import sys
 import tempfile
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -405,10 +406,25 @@ def judge_probes(record, found_by_group):
     record.put("tt.term_total_sigma_mv", math.sqrt(total))
 
 
+def run_job(job):
+    """One job; a mismatch sample first finds its operating point at a larger gmin.
+
+    Some draws have no DC solution at 1e-15 S from the kit's start values, and
+    their node voltages at the larger gmin carry them to their own.
+    """
+    name, text, folder = job
+    if ".seed" in name:
+        try:
+            text = spice.with_nodesets(text, Path(folder) / name, "deck")
+        except spice.SimulationError as error:
+            return name, {}, str(error)
+    return spice.run_job((name, text, folder))
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--corners", nargs="+", default=list(CORNERS), choices=CORNERS,
-                        help="corners of the input DC sweep")
+    parser.add_argument("--corners", nargs="*", default=list(CORNERS), choices=CORNERS,
+                        help="corners of the input DC sweep, none to skip it")
     parser.add_argument("--seeds", type=int, default=SEEDS, help="mismatch draws at tt")
     parser.add_argument("--first-seed", type=int, default=1)
     parser.add_argument("--no-probes", action="store_true", help="skip the offset terms")
@@ -437,7 +453,8 @@ def main():
     seeds = range(arguments.first_seed, arguments.first_seed + arguments.seeds)
     jobs += [(f"tt.seed{seed}", sample_deck(seed), folder) for seed in seeds]
 
-    results = spice.run_jobs(jobs, PARALLEL_RUNS)
+    with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
+        results = list(pool.map(run_job, jobs))
 
     record = spice.Record()
     working = None
