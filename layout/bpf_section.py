@@ -78,15 +78,16 @@ ORDER = {
               "XMD1 XMI1 XMD2 XMI2 XMI2 XMD2 XMI1 XMD1 | "
               "XML1A XML2A XML2B XML1B XML1C XML2C",
 
-    # ota_fb: one n-well for each input, mirrored about the centre. Every
-    # mirror device is split in halves, one on each side, each diode between
+    # ota_fb: one n-well for each input, mirrored about the centre. Each
+    # mirror unit is a stack of two, its lower device on the left and its
+    # upper device at the mirrored place on the right, each diode between
     # its two copies, so diodes and copies share the centre. Tails and loads
     # are single W = 2 um PMOS, the narrowest with a model at L = 20 um and
     # the width of their masters, so they stand as mirrored pairs next to the
     # wells.
-    "ota_fb": "XMN3A XMN1 XMN3B XMN4A XMN2 XMN4B | "
+    "ota_fb": "XMN3A_0 XMN1_0 XMN3B_0 XMN4A_0 XMN2_0 XMN4B_0 | "
               "XML1 XMT1 [ XMD1 XMI1 ] [ XMI2 XMD2 ] XMT2 XML2 | "
-              "XMN4B XMN2 XMN4A XMN3B XMN1 XMN3A",
+              "XMN4B_1 XMN2_1 XMN4A_1 XMN3B_1 XMN1_1 XMN3A_1",
 
     # ota_int: the pair as in ota_fb, mirrors and loads as unit arrays in
     # ABBA order about the centre, each series stack mirrored across it

@@ -200,8 +200,9 @@ def judge_small_signal(record, name, found, folder):
         record.put(f"{key}.lag_deg", lag)
         record.put(f"{key}.noise_in_uv", total / abs(probe) * 1e6)
         data = np.loadtxt(folder / name / f"noise_{tag}.txt")
-        density = np.interp(math.log(10.0), np.log(data[:, 0]), data[:, 1])
-        record.put(f"{key}.noise_10hz_fa", density * 1e15)
+        for hz in (10.0, PROBE_HZ):
+            density = np.interp(math.log(hz), np.log(data[:, 0]), data[:, 1])
+            record.put(f"{key}.noise_{hz:.0f}hz_fa", density * 1e15)
 
 
 def judge_thd(record, name, folder):
