@@ -99,9 +99,9 @@ def deck(env, temp, vdd, f_code, g_code, signal, control, vdiff=0.0, ten=False):
             f".control\nset num_threads=1\n{control}\n.endc\n.end\n")
 
 
-def simulate(env, name, text, guess=""):
+def simulate(env, name, text):
     folder = Path(env["SIGNOFF_DIR"])
-    text = spice.with_nodesets(text, folder, name, guess)
+    text = spice.with_nodesets(text, folder, name)
     found = spice.figures(spice.run(text, folder, name))
     if "draw_measure_v" in found:
         print(f"draw_measure_v = {found['draw_measure_v']:.9g}")
@@ -366,10 +366,9 @@ def leakage(rail, nanoamps):
 def vcm_buffer(env):
     """vcm pin error under a DC leakage of 1, 3 and 10 nA to each rail, at F = G = 16.
 
-    Each point finds its own operating point at 1e-15 S with the leakage in
-    place. The first pass of a loaded point starts from the unloaded part's
-    solution, because from the kit's start values source stepping at 1e-12 S
-    can stop on a point that is no solution at the benches' gmin.
+    The leakage is in the netlist from the start, so each point finds its own
+    operating point in the two passes of every channel run, with no help from
+    the unloaded solution.
     """
     temp, vdd = corner(env)
     control = "\n".join(["op", 'echo "vcm_v = $&v(vcm)"',
@@ -380,12 +379,10 @@ def vcm_buffer(env):
     points = [("idle", "")] + [(f"{rail}_{na}", leakage(rail, na))
                                for rail in ("vss", "vdd") for na in LEAKS_NA]
     levels = {}
-    guess = ""
     for name, load in points:
         run = f"vcm_{name}"
-        found, folder = simulate(env, run, deck(env, temp, vdd, PIN_CODE, PIN_CODE,
-                                                "Vsig sig 0 dc 0\n" + load, control, vdiff=0.0),
-                                 guess)
+        found, _ = simulate(env, run, deck(env, temp, vdd, PIN_CODE, PIN_CODE,
+                                           "Vsig sig 0 dc 0\n" + load, control, vdiff=0.0))
 
         # The input pins have no DC path but the 10 MOhm returns, so a DC
         # solution holds them on vcm.
@@ -394,7 +391,6 @@ def vcm_buffer(env):
         levels[name] = need(found, "vcm_v", run)
         if name == "idle":
             print(f"offset_mv = {need(found, 'offset_mv', run):.4g}")
-            guess = spice.nodeset_lines(spice.read_raw(folder / f"{run}_nodeset.raw"))
 
     idle = levels.pop("idle")
     print(f"vcm_idle_v = {idle:.6g}")

@@ -186,35 +186,27 @@ def run(deck_text, folder, name="run", timeout=1800):
 NODESET_GMINS = ("1e-12", "1e-10", "1e-8")
 
 
-def nodeset_lines(values):
-    """Node voltages of a raw file's vectors as .nodeset lines."""
-    return "".join(f".nodeset {vector}={value:.9g}\n" for vector, value in values.items()
-                   if vector.startswith("v(") and "#" not in vector)
-
-
-def operating_nodesets(deck_text, folder, name, guess=""):
-    """Node voltages of the deck's circuit at the first gmin that converges, as .nodeset lines.
-
-    A guess, as .nodeset lines, starts the first pass from a neighbouring
-    solution of the same circuit, such as the unloaded part for a loaded one.
-    """
+def operating_nodesets(deck_text, folder, name):
+    """Node voltages of the deck's circuit at the first gmin that converges, as .nodeset lines."""
     start = deck_text.index(".control")
     failures = []
     for gmin in NODESET_GMINS:
-        probe = (deck_text[:start] + guess + ".control\nset num_threads=1\nset filetype=ascii\n"
+        probe = (deck_text[:start] + ".control\nset num_threads=1\nset filetype=ascii\n"
                  f"option gmin={gmin}\nop\nwrite {name}.raw\n.endc\n.end\n")
         try:
             run(probe, folder, name)
         except SimulationError as error:
             failures.append(f"gmin {gmin}: {error}")
             continue
-        return nodeset_lines(read_raw(Path(folder) / f"{name}.raw"))
+        values = read_raw(Path(folder) / f"{name}.raw")
+        return "".join(f".nodeset {vector}={value:.9g}\n" for vector, value in values.items()
+                       if vector.startswith("v(") and "#" not in vector)
     raise SimulationError("no operating point for the nodesets; " + "; ".join(failures))
 
 
-def with_nodesets(deck_text, folder, name, guess=""):
+def with_nodesets(deck_text, folder, name):
     """The deck with the node voltages of a first pass set before its control block."""
-    lines = operating_nodesets(deck_text, folder, f"{name}_nodeset", guess)
+    lines = operating_nodesets(deck_text, folder, f"{name}_nodeset")
     start = deck_text.index(".control")
     return deck_text[:start] + lines + deck_text[start:]
 
