@@ -262,45 +262,16 @@ XMK14      g         g         dv_18     vcm   sky130_fd_pr__nfet_01v8 W=4     L
 XMK15      g         g         dv_18     vcm   sky130_fd_pr__nfet_01v8 W=4     L=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMK16      g         g         dv_18     vcm   sky130_fd_pr__nfet_01v8 W=4     L=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMK17      g         g         dv_18     vcm   sky130_fd_pr__nfet_01v8 W=4     L=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
-* The divider takes its current from ifs, not from the pair's fold. Fed from
-* nb, or below about If/20, the operating point at 1e-15 S failed at
-* slow_cold and fell back to a transient with the divider collapsed.
-XMDN_0     mdn_1     iin       vss       vss   sky130_fd_pr__nfet_01v8 W=0.68  L=20  ad=0.1972 as=0.1972 pd=1.94 ps=1.94 $ ifs copy, 16 tail units in series, If/64
-XMDN_1     mdn_2     iin       mdn_1     vss   sky130_fd_pr__nfet_01v8 W=0.68  L=20  ad=0.1972 as=0.1972 pd=1.94 ps=1.94
-XMDN_2     mdn_3     iin       mdn_2     vss   sky130_fd_pr__nfet_01v8 W=0.68  L=20  ad=0.1972 as=0.1972 pd=1.94 ps=1.94
-XMDN_3     mdn_4     iin       mdn_3     vss   sky130_fd_pr__nfet_01v8 W=0.68  L=20  ad=0.1972 as=0.1972 pd=1.94 ps=1.94
-XMDN_4     mdn_5     iin       mdn_4     vss   sky130_fd_pr__nfet_01v8 W=0.68  L=20  ad=0.1972 as=0.1972 pd=1.94 ps=1.94
-XMDN_5     mdn_6     iin       mdn_5     vss   sky130_fd_pr__nfet_01v8 W=0.68  L=20  ad=0.1972 as=0.1972 pd=1.94 ps=1.94
-XMDN_6     mdn_7     iin       mdn_6     vss   sky130_fd_pr__nfet_01v8 W=0.68  L=20  ad=0.1972 as=0.1972 pd=1.94 ps=1.94
-XMDN_7     mdn_8     iin       mdn_7     vss   sky130_fd_pr__nfet_01v8 W=0.68  L=20  ad=0.1972 as=0.1972 pd=1.94 ps=1.94
-XMDN_8     mdn_9     iin       mdn_8     vss   sky130_fd_pr__nfet_01v8 W=0.68  L=20  ad=0.1972 as=0.1972 pd=1.94 ps=1.94
-XMDN_9     mdn_10    iin       mdn_9     vss   sky130_fd_pr__nfet_01v8 W=0.68  L=20  ad=0.1972 as=0.1972 pd=1.94 ps=1.94
-XMDN_10    mdn_11    iin       mdn_10    vss   sky130_fd_pr__nfet_01v8 W=0.68  L=20  ad=0.1972 as=0.1972 pd=1.94 ps=1.94
-XMDN_11    mdn_12    iin       mdn_11    vss   sky130_fd_pr__nfet_01v8 W=0.68  L=20  ad=0.1972 as=0.1972 pd=1.94 ps=1.94
-XMDN_12    mdn_13    iin       mdn_12    vss   sky130_fd_pr__nfet_01v8 W=0.68  L=20  ad=0.1972 as=0.1972 pd=1.94 ps=1.94
-XMDN_13    mdn_14    iin       mdn_13    vss   sky130_fd_pr__nfet_01v8 W=0.68  L=20  ad=0.1972 as=0.1972 pd=1.94 ps=1.94
-XMDN_14    mdn_15    iin       mdn_14    vss   sky130_fd_pr__nfet_01v8 W=0.68  L=20  ad=0.1972 as=0.1972 pd=1.94 ps=1.94
-XMDN_15    pdv       iin       mdn_15    vss   sky130_fd_pr__nfet_01v8 W=0.68  L=20  ad=0.1972 as=0.1972 pd=1.94 ps=1.94
-XMDP_0     mdp_1     pdv       vdd       vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58 $ divider diode, one fold unit
-XMDP_1     mdp_2     pdv       mdp_1     vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMDP_2     mdp_3     pdv       mdp_2     vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMDP_3     pdv       pdv       mdp_3     vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPDA_0    mpda_1    pdv       vdd       vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58 $ divider current, 4 fold units, If/16
-XMPDA_1    mpda_2    pdv       mpda_1    vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPDA_2    mpda_3    pdv       mpda_2    vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPDA_3    g         pdv       mpda_3    vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPDB_0    mpdb_1    pdv       vdd       vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPDB_1    mpdb_2    pdv       mpdb_1    vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPDB_2    mpdb_3    pdv       mpdb_2    vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPDB_3    g         pdv       mpdb_3    vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPDC_0    mpdc_1    pdv       vdd       vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPDC_1    mpdc_2    pdv       mpdc_1    vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPDC_2    mpdc_3    pdv       mpdc_2    vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPDC_3    g         pdv       mpdc_3    vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPDD_0    mpdd_1    pdv       vdd       vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPDD_1    mpdd_2    pdv       mpdd_1    vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPDD_2    mpdd_3    pdv       mpdd_2    vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPDD_3    g         pdv       mpdd_3    vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Two fold units feed the divider. With one, the operating point at 1e-15 S
+* failed at slow_cold and fell back to a transient with the divider collapsed.
+XMPDA_0    mpda_1    nb        vdd       vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58 $ divider current, 2 fold units, Inb/3
+XMPDA_1    mpda_2    nb        mpda_1    vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPDA_2    mpda_3    nb        mpda_2    vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPDA_3    g         nb        mpda_3    vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPDB_0    mpdb_1    nb        vdd       vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPDB_1    mpdb_2    nb        mpdb_1    vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPDB_2    mpdb_3    nb        mpdb_2    vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPDB_3    g         nb        mpdb_3    vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ------------------------------------------------------------------------------
 * Replica tail chain
@@ -358,6 +329,5 @@ Cw_dv_18    dv_18    vss 5f
 Cw_dv_14    dv_14    vss 3f
 Cw_dv_2     dv_2     vss 3f
 Cw_iin      iin      vss 5f
-Cw_pdv      pdv      vss 3f
 
 .ends gm_servo
