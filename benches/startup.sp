@@ -1,6 +1,6 @@
 rathmo start-up from a supply ramp
 * ------------------------------------------------------------------------------
-* startup.sp : supply ramp at F = 0 and 31, common modes against op
+* startup.sp : supply ramp at F = 0 and 31, against the operating point
 * ------------------------------------------------------------------------------
 
 .include $ROOT/cells/bias.spice
@@ -18,6 +18,7 @@ Rlp  sp  inp 1k
 Rln  sn  inn 1k
 Cpp  inp 0 2p
 Cpn  inn 0 2p
+Cpv  vcm 0 2p
 Vthp thp vcm 0.1
 Vthn vcm thn 0.1
 
@@ -49,7 +50,18 @@ Xload sense 0 0 vdd vdd senseb sky130_fd_sc_hd__inv_1
 .control
 set num_threads=1
 set pairs = ( xdut.o1 xdut.o2 xdut.o3 xdut.xs1.int xdut.xs2.int xdut.xs3.int )
+
+* The servo's supply is the sum of its PMOS units on vdd, one a stack.
+set supply = ( xmfa0_0 xmfa1_0 xmfa2_0 xmfa3_0 xmfa4_0 xmfa5_0 xmfac_0 )
+set supply = ( $supply xmfb0_0 xmfb1_0 xmfb2_0 xmfb3_0 xmfb4_0 xmfb5_0 xmfbc_0 )
+set supply = ( $supply xmwaa_0 xmwab_0 xmwac_0 xmwad_0 xmwba_0 xmwbb_0 xmwbc_0 xmwbd_0 )
+set supply = ( $supply xmsp_0 xmsa0_0 xmsa1_0 xmsa2_0 xmsa3_0 )
+set supply = ( $supply xmpda_0 xmpdb_0 )
+set supply = ( $supply xmma_0 xmmb_0 xmmc_0 xmmd_0 xmme_0 xmmf_0 )
+set tail = ( xmwaa_3 xmwab_3 xmwac_3 xmwad_3 )
+set copies = ( xbias.xmpw1_3 xbias.xmpw2_3 xbias.xmpw3_3 )
 let settle = 0
+let servo_settle = 0
 let drift = 0
 let offset = 0
 foreach code 0 31
@@ -62,7 +74,7 @@ foreach code 0 31
     reset
   end
 
-  * working state, held in a list variable because vectors stay in their plot
+  * working state, held in list variables because vectors stay in their plot
   op
   let vcmop = v(vcm)
 
@@ -83,9 +95,23 @@ foreach code 0 31
       let offset = error
     end
   end
+  let level = 0
+  foreach name $copies
+    let level = level + abs(@m.xdut.{$name}.msky130_fd_pr__pfet_01v8[id])/3
+  end
+  set ibwop = $&level
 
-  * ramp from zero, watched 15 ms past the 50 ms limit
-  tran 20u 65m 0 50u uic
+  * Device currents are saved again after every reset, which drops them.
+  * Without them the vectors below would read the last point alone.
+  foreach name $supply $tail
+    save @m.xdut.xservo.{$name}.msky130_fd_pr__pfet_01v8[id]
+  end
+  foreach name $copies
+    save @m.xdut.{$name}.msky130_fd_pr__pfet_01v8[id]
+  end
+
+  * ramp from zero, watched 5 ms past the 50 ms limit
+  tran 50u 55m 0 100u uic
   let index = 1
   foreach pair $pairs
     set position = "$&index"
@@ -100,12 +126,54 @@ foreach code 0 31
     end
     let index = index + 1
   end
+
+  * servo output within 5% of its operating point
+  let ibw = 0*time
+  foreach name $copies
+    let ibw = ibw + abs(@m.xdut.{$name}.msky130_fd_pr__pfet_01v8[id])/3
+  end
+  if ibw[0] > 0.01*$ibwop
+    echo "ibw copies at F = $code not saved over the ramp"
+    quit 1
+  end
+  let last = vecmax(time * (abs(ibw/$ibwop - 1) gt 0.05))
+  if last > servo_settle
+    let servo_settle = last
+  end
+
+  * servo windows over the last 2 ms
+  let tail = 0*time
+  foreach name $tail
+    let tail = tail + abs(@m.xdut.xservo.{$name}.msky130_fd_pr__pfet_01v8[id])
+  end
+  let idle = 0*time
+  foreach name $supply
+    let idle = idle + abs(@m.xdut.xservo.{$name}.msky130_fd_pr__pfet_01v8[id])
+  end
+  let tail_end = -1
+  let ibw_end = -1
+  let idle_end = -1
+  meas tran tail_end avg tail from=53m to=55m
+  meas tran ibw_end avg ibw from=53m to=55m
+  meas tran idle_end avg idle from=53m to=55m
+  if tail_end < 0 or ibw_end < 0 or idle_end < 0
+    echo "servo windows at F = $code not measured"
+    quit 1
+  end
+  let tail_na = tail_end*1e9
+  let ibw_na = ibw_end*1e9
+  let idle_na = idle_end*1e9
+  echo "tail_f{$code}_na = $&tail_na"
+  echo "ibw_f{$code}_na = $&ibw_na"
+  echo "idle_f{$code}_na = $&idle_na"
 end
 
 let settle_ms = settle * 1e3
+let servo_settle_ms = servo_settle * 1e3
 let end_offset_mv = drift * 1e3
 let op_cm_error_mv = offset * 1e3
 echo "settle_ms = $&settle_ms"
+echo "servo_settle_ms = $&servo_settle_ms"
 echo "end_offset_mv = $&end_offset_mv"
 echo "op_cm_error_mv = $&op_cm_error_mv"
 .endc
