@@ -43,9 +43,6 @@ Xload sense 0 0 vdd vdd senseb sky130_fd_sc_hd__inv_1
 * Gear integration and the KLU solver keep the supply ramp below about 0.9 V
 * from stalling Newton at trapezoidal steps of 10 ns to 100 ns.
 .option method=gear klu
-.save v(vcm) v(inp) v(inn) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.o3p) v(xdut.o3n)
-+ v(xdut.xs1.intp) v(xdut.xs1.intn) v(xdut.xs2.intp) v(xdut.xs2.intn)
-+ v(xdut.xs3.intp) v(xdut.xs3.intn)
 
 .control
 set num_threads=1
@@ -101,8 +98,11 @@ foreach code 0 31
   end
   set ibwop = $&level
 
-  * Device currents are saved again after every reset, which drops them.
-  * Without them the vectors below would read the last point alone.
+  * The save list is given again after every reset, which drops it. Without
+  * it the device currents below would read the last point alone.
+  save v(vcm) v(inp) v(inn) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.o3p) v(xdut.o3n)
+  save v(xdut.xs1.intp) v(xdut.xs1.intn) v(xdut.xs2.intp) v(xdut.xs2.intn)
+  save v(xdut.xs3.intp) v(xdut.xs3.intn)
   foreach name $supply $tail
     save @m.xdut.xservo.{$name}.msky130_fd_pr__pfet_01v8[id]
   end
