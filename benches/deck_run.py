@@ -34,9 +34,9 @@ def main():
     text = assemble(deck, env)
 
     # The deck's own op at 1e-15 S starts from the nodes of a first pass at a
-    # larger gmin, as the channel benches do, because from the kit's start
-    # values Newton and both steppings can fail on an unchanged circuit whose
-    # netlist lists its devices in another order.
+    # larger gmin, as the channel benches do. From the kit's start values
+    # Newton and both steppings fail on some mismatch draws, and on the same
+    # circuit with its devices listed in another order.
     try:
         text = spice.with_nodesets(text, folder, deck.stem)
         log = spice.run(text, folder, deck.stem, timeout=int(env.get("DECK_TIMEOUT", "2700")))
