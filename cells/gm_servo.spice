@@ -9,9 +9,9 @@
 * ------------------------------------------------------------------------------
 
 * ifs diode and tails, OTA1's own tail structure
-XMR        iin       iin       vss       vss   sky130_fd_pr__nfet_01v8 W=0.68  L=20  ad=0.1972 as=0.1972 pd=1.94 ps=1.94 $ one OTA1 tail unit
-XMTA       sa        iin       vss       vss   sky130_fd_pr__nfet_01v8 W=0.68  L=20  ad=0.1972 as=0.1972 pd=1.94 ps=1.94 $ one unit a side, If/4
-XMTB       sb        iin       vss       vss   sky130_fd_pr__nfet_01v8 W=0.68  L=20  ad=0.1972 as=0.1972 pd=1.94 ps=1.94
+XMR        iin       iin       vss       vss   sky130_fd_pr__nfet_01v8 W=2.72  L=20  ad=0.79 as=0.79 pd=6.02 ps=6.02 $ one OTA1 tail unit
+XMTA       sa        iin       vss       vss   sky130_fd_pr__nfet_01v8 W=2.72  L=20  ad=0.79 as=0.79 pd=6.02 ps=6.02 $ one unit a side, If/4
+XMTB       sb        iin       vss       vss   sky130_fd_pr__nfet_01v8 W=2.72  L=20  ad=0.79 as=0.79 pd=6.02 ps=6.02
 
 * pair and degeneration
 XMNA       na        dv_14     sa        vss   sky130_fd_pr__nfet_01v8 W=40    L=8   ad=11.6 as=11.6 pd=80.58 ps=80.58 $ OTA1 pair at four times the area, W/L 5
@@ -188,7 +188,7 @@ XCY0 cy vss sky130_fd_pr__cap_mim_m3_1 W=100 L=100 $ dominant pole
 * While cy sits low the detector's pull-up holds sw high, and fold units
 * from na charge cy. Once the output unit's copy sinks more than the
 * pull-up, sw falls and the switch opens with its source above its gate.
-XMSP_0     msp_1     nb        vdd       vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58 $ detector pull-up, a fold unit at half its length
+XMSP_0     msp_1     nb        vdd       vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58 $ detector pull-up, two fold units in series, Inb/12
 XMSP_1     msp_2     nb        msp_1     vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMSP_2     msp_3     nb        msp_2     vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMSP_3     msp_4     nb        msp_3     vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -196,7 +196,7 @@ XMSP_4     msp_5     nb        msp_4     vdd   sky130_fd_pr__pfet_01v8 W=4     L
 XMSP_5     msp_6     nb        msp_5     vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMSP_6     msp_7     nb        msp_6     vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMSP_7     sw        nb        msp_7     vdd   sky130_fd_pr__pfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMSD0_0    msd0_1    cy        vss       vss   sky130_fd_pr__nfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58 $ detector, 1 output units
+XMSD0_0    msd0_1    cy        vss       vss   sky130_fd_pr__nfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58 $ detector, one output unit
 XMSD0_1    msd0_2    cy        msd0_1    vss   sky130_fd_pr__nfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMSD0_2    msd0_3    cy        msd0_2    vss   sky130_fd_pr__nfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMSD0_3    sw        cy        msd0_3    vss   sky130_fd_pr__nfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -283,7 +283,7 @@ XMW_0      mw_1      iw        vss       vss   sky130_fd_pr__nfet_01v8 W=4     L
 XMW_1      iw        iw        mw_1      vss   sky130_fd_pr__nfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMC1_0     mc1_1     iw        vss       vss   sky130_fd_pr__nfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy unit, 1 in all
 XMC1_1     pbr       iw        mc1_1     vss   sky130_fd_pr__nfet_01v8 W=4     L=20  ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMMA_0     mma_1     pbr       vdd       vdd   sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58 as=0.58 pd=4.58 ps=4.58 $ master of the replica tails, 6 stacks
+XMMA_0     mma_1     pbr       vdd       vdd   sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58 as=0.58 pd=4.58 ps=4.58 $ master of the replica tails, 6 stacks, tails 4/6 of ibwr
 XMMA_1     mma_2     pbr       mma_1     vdd   sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMMA_2     mma_3     pbr       mma_2     vdd   sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMMA_3     pbr       pbr       mma_3     vdd   sky130_fd_pr__pfet_01v8 W=2     L=20  ad=0.58 as=0.58 pd=4.58 ps=4.58
