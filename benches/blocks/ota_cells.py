@@ -19,7 +19,7 @@ from rathmo import spice, trim  # noqa: E402
 CORNERS       = ("tt", "slow_cold", "fast_hot")
 TEMPERATURES  = (0, 27, 70)
 F_CODE        = 14
-G_CODE        = 3
+G_CODE        = 4
 IW_IF         = 0.073       # ibw over If, as the gm servo delivers it
 PROBE_HZ      = 118.0
 LOW_HZ        = 1.0

@@ -23,7 +23,7 @@ CELLS           = ["ota_in", "ota_int", "ota_fb", "cmfb", "trim_dac", "comparato
                    "gm_servo", "vcm_buffer", "test_buffer", "bpf_core", "bpf_section",
                    "bias", "rathmo"]
 F_CODE          = 9
-G_CODE          = 3
+G_CODE          = 4
 THRESHOLD       = 0.2       # V, thp - thn
 LEAD            = 1e3       # ohm
 
