@@ -11,7 +11,7 @@
 
 * local references
 XMF    ibf  ibf  vss  vss  sky130_fd_pr__nfet_01v8 W=0.68 L=20 ad=0.20 as=0.20 pd=1.94 ps=1.94 $ If/8 diode, one cmfb tail unit
-XMG    ibg  ibg  vss  vss  sky130_fd_pr__nfet_01v8 W=0.68 L=20 ad=0.20 as=0.20 pd=1.94 ps=1.94 $ Ig/4 diode, one OTA1 tail unit
+XMG    ibg  ibg  vss  vss  sky130_fd_pr__nfet_01v8 W=2.72 L=20 ad=0.79 as=0.79 pd=6.02 ps=6.02 $ Ig/4 diode, one OTA1 tail unit, 54 um2 for 1.2% copy sigma
 
 * ota_fb tail chain: ibw into a diode unit, two copy units into the pb
 * master. Each unit is two devices in series with one gate, so the upper one
