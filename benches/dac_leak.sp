@@ -9,7 +9,7 @@ Rathmo trim DAC output with every switch off
 *
 *   DAC    input                       input      LSB        master
 *   f0     0.0357 Iref                 408.1 pA   102.0 pA   If/4
-*   gain   0.00878 If, If = 0.709 Iref  71.2 pA    17.8 pA   Ig/4
+*   gain   0.0074 If, If = 0.709 Iref   60.0 pA    15.0 pA   Ig/4
 *
 * The default gmin of 1e-12 S alone would add several picoamperes across the
 * reverse-biased drains.
@@ -24,7 +24,7 @@ Vlsb    lsb     0  0
 Voff    off     0  0
 
 Iunit_f vdd  unit_f  408.1p
-Iunit_g vdd  unit_g  71.17p
+Iunit_g vdd  unit_g  59.97p
 
 * Both outputs are held at 0.40 V, the level that the DAC cascodes in bias
 * give them with every bit off (0.37 V to 0.41 V over the corners).

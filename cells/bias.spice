@@ -87,7 +87,7 @@ XMCDF      pf        vcas   df        vss  sky130_fd_pr__nfet_01v8 W=7.6   L=2  
 
 XMNN       zn        nf     vss       vss  sky130_fd_pr__nfet_01v8 W=28    L=8     ad=8.12   as=8.12   pd=56.58  ps=56.58 $ If/4 from XMPNA and XMPNB
 XMCN       nf        vcas   zn        vss  sky130_fd_pr__nfet_01v8 W=40    L=2     ad=11.6   as=11.6   pd=80.58  ps=80.58
-XMNG       zg        nf     vss       vss  sky130_fd_pr__nfet_01v8 W=23.64 L=8     ad=6.856  as=6.856  pd=47.86  ps=47.86 $ base of the Ig master, 0.8448 If / 4
+XMNG       zg        nf     vss       vss  sky130_fd_pr__nfet_01v8 W=20.10 L=8     ad=5.823  as=5.823  pd=41.32  ps=41.32 $ base of the Ig master, 0.718 If / 4
 XMCG       pg        vcas   zg        vss  sky130_fd_pr__nfet_01v8 W=33.8  L=2     ad=9.802  as=9.802  pd=68.18  ps=68.18
 XMNV       zv        nf     vss       vss  sky130_fd_pr__nfet_01v8 W=7     L=20    ad=2.03   as=2.03   pd=14.58  ps=14.58 $ 0.026 If into the pv diodes
 XMCV       pv        vcas   zv        vss  sky130_fd_pr__nfet_01v8 W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58
@@ -210,8 +210,8 @@ XMPUC_1    mpuc_2    pu     mpuc_1    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20 
 XMPUC_2    mpuc_3    pu     mpuc_2    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20    ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMPUC_3    vcas      pu     mpuc_3    vdd  sky130_fd_pr__pfet_01v8 W=2     L=20    ad=0.58   as=0.58   pd=4.58   ps=4.58
 
-* Two L = 8 diode stacks at 0.013 If each, and an L = 11.54 copy of
-* 0.0088 If into the gain DAC, four steps of the Ig master.
+* Two L = 8 diode stacks at 0.013 If each, and an L = 13.73 copy of
+* 0.0074 If into the gain DAC, four steps of the Ig master.
 XMPV0_0    mpv0_1    pv     vdd       vdd  sky130_fd_pr__pfet_01v8 W=2     L=8     ad=0.58   as=0.58   pd=4.58   ps=4.58 $ 0.013 If, gm/ID 20
 XMPV0_1    mpv0_2    pv     mpv0_1    vdd  sky130_fd_pr__pfet_01v8 W=2     L=8     ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMPV0_2    mpv0_3    pv     mpv0_2    vdd  sky130_fd_pr__pfet_01v8 W=2     L=8     ad=0.58   as=0.58   pd=4.58   ps=4.58
@@ -222,10 +222,10 @@ XMPV1_1    mpv1_2    pv     mpv1_1    vdd  sky130_fd_pr__pfet_01v8 W=2     L=8  
 XMPV1_2    mpv1_3    pv     mpv1_2    vdd  sky130_fd_pr__pfet_01v8 W=2     L=8     ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMPV1_3    pv        pv     mpv1_3    vdd  sky130_fd_pr__pfet_01v8 W=2     L=8     ad=0.58   as=0.58   pd=4.58   ps=4.58
 
-XMPVG_0    mpvg_1    pv     vdd       vdd  sky130_fd_pr__pfet_01v8 W=2     L=11.54 ad=0.58   as=0.58   pd=4.58   ps=4.58 $ gain DAC input, four steps; the step spans the gain's mismatch with 4 codes spare
-XMPVG_1    mpvg_2    pv     mpvg_1    vdd  sky130_fd_pr__pfet_01v8 W=2     L=11.54 ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMPVG_2    mpvg_3    pv     mpvg_2    vdd  sky130_fd_pr__pfet_01v8 W=2     L=11.54 ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMPVG_3    ug        pv     mpvg_3    vdd  sky130_fd_pr__pfet_01v8 W=2     L=11.54 ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPVG_0    mpvg_1    pv     vdd       vdd  sky130_fd_pr__pfet_01v8 W=2     L=13.73 ad=0.58   as=0.58   pd=4.58   ps=4.58 $ gain DAC input, four steps; the step spans the gain's mismatch with 4 codes spare
+XMPVG_1    mpvg_2    pv     mpvg_1    vdd  sky130_fd_pr__pfet_01v8 W=2     L=13.73 ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPVG_2    mpvg_3    pv     mpvg_2    vdd  sky130_fd_pr__pfet_01v8 W=2     L=13.73 ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPVG_3    ug        pv     mpvg_3    vdd  sky130_fd_pr__pfet_01v8 W=2     L=13.73 ad=0.58   as=0.58   pd=4.58   ps=4.58
 
 * internal vcm reference, n-well on vdd
 XMVCM      vss       vss    vcmi      vdd  sky130_fd_pr__pfet_01v8 W=10    L=1     ad=2.9    as=2.9    pd=20.58  ps=20.58 $ 0.25 nA, gm/ID 30

@@ -33,8 +33,8 @@ class TrimError(ValueError):
 # the bias alone (benches/blocks/bias_codes.py).
 F_BASE = 0.709
 F_STEP = 0.0357
-G_BASE = 0.8448
-G_STEP = 0.00878
+G_BASE = 0.718
+G_STEP = 0.0074
 
 # Each section's K follows gm1 / gm4 and f0 follows gm / C. Were every gm
 # proportional to its tail current, the midband gain would follow (Ig / If)
