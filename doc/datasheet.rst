@@ -135,7 +135,7 @@ output noise density come from the same run.
 The part is trimmed once at 27 C and 1.8 V, and the codes are then held over
 supply and temperature. The DAC currents follow the laws below, measured on
 the bias block (design notes 1.27), and the channel's f0 and midband gain
-follow these currents to the powers 0.962 and 2.71, measured on the whole
+follow these currents to the powers 0.978 and 2.75, measured on the whole
 channel with the section extracted (``benches/blocks/trim_law.py``).
 
 .. list-table::

@@ -41,9 +41,9 @@ G_STEP = 0.0074
 # cubed and f0 would follow If. OTA1 and the replicas run near moderate
 # inversion, where gm grows more slowly than the current, and the channel
 # follows these powers instead (benches/blocks/trim_law.py, drawn section
-# extracted, 27 C and 1.8 V: 2.70 to 2.72 and 0.961 to 0.962 over tt, ss and ff).
-F0_POWER   = 0.962
-GAIN_POWER = 2.71
+# extracted, 27 C and 1.8 V: 2.73 to 2.77 and 0.976 to 0.980 over tt, ss and ff).
+F0_POWER   = 0.978
+GAIN_POWER = 2.75
 
 
 def f0_current(f_code):
