@@ -426,30 +426,81 @@ transient fallback (section 1.22).
 1.19 Supply current
 -------------------
 
-With the servo, the tripled OTA3 and the extracted section, the channel draws
-about 500 nA at tt against the 400 nA of the supply row (``signoff sim
-signoff/rathmo.toml supply --corner tt``). An operating point at tt and
-F = G = 16 splits it as 144 nA in the bias, 17 nA in the servo, 108.5 nA in
-each section and 13 nA in the comparator. Every current of a section follows
-If, and f0 = gm/C sets If for a given capacitance, so the current can only
-fall with the section's capacitors. Two attempts were made and neither is in
-the design.
+With the servo, the tripled OTA3 and the extracted section the channel drew
+about 500 nA at tt against the 400 nA of the supply row. The first reading of
+the cause, that every current of a section follows If and so could only fall
+with the section's capacitors, was wrong: two thirds of the current flowed in
+branches that set no gm. ``benches/blocks/branches.py`` runs the channel at
+27 C and 1.8 V with every device current saved and sums each device with a
+channel end on vdd into the block that owns it; the branches add up to the
+supply source within 0.03 nA. Before is commit 3428f65 at F = 14, G = 17
+(499.5 nA), after is commit e57696e at F = 14, G = 16 (263.8 nA), both at tt
+on the schematic section.
 
-- Every capacitor of the section and If scaled by 0.638 (C1 84 units a half,
-  C2 4, common-mode arrays 14 and 11 a node, section 441 um by 363 um) gave
-  333.9 nA at tt, 382.2 nA at slow_cold and 289.7 nA at fast_hot, with noise
-  of 24.9 uV to 28.0 uV. The midband gain at fast_hot fell to 627.1, because
-  the servo's output rose 7.2% from 1.8 V to 2.0 V at 70 C at the lower
-  current (1.5% before), and the section drift bench gave K -6.9% and f0
-  +7.1% at ff, 70 C and 2.0 V. With the f0 DAC centre of section 1.17 and the
-  solver shunt of section 1.18 the same scaling trimmed fast_hot to an f0
-  estimate of 28 Hz, a state with the servo off its working point.
-- The servo at twice its share (ifs = If, two ibwr stacks) on top of the
-  scaling trimmed fast_hot to F = 0 and G = 31, with the common modes 0.1 V
-  below vcm.
+============================================ ========= ========
+Branch (nA)                                  Before    After
+============================================ ========= ========
+OTA1                                         15.45     18.16
+OTA2 (ota_int)                               14.64     6.99
+OTA3 tails                                   21.75     6.92
+OTA3 copies and loads                        23.18     12.11
+OTA4 tails                                   7.25      3.46
+OTA4 copies and loads                        7.73      6.05
+Output cmfb                                  7.31      6.02
+Internal cmfb                                7.31      6.03
+ibf, ibg and ibw into the section            25.02     4.88
+Local references (pb)                        3.62      1.73
+One section                                  133.3     72.35
+Bias                                         45.34     14.27
+gm servo with ifs, ibwr and pw               25.06     14.59
+Comparator with ibc                          23.19     11.71
+vcm buffer                                   6.15      6.17
+Channel                                      499.5     263.8
+============================================ ========= ========
 
-The scaling needs a servo whose balance holds over supply at a third less
-current before it can stand, and the supply row stays open until then.
+The levers, in the order they were taken:
+
+- The section references arrive at a fraction of what they set, each ratio
+  counted in equal units: XMF is one ota_fb tail unit at If/8, XMG one OTA1
+  tail unit at Ig/4, and the third If copy of the bias (nf) that only built
+  the gain reference is two stacks at If/4. The bias masters run at a quarter
+  (If and Ig) and the comparator feed at Iref/2.
+- The ``ota_fb`` pairs run at half their output current behind 2:1 copies of
+  equal units, so the cell draws three times its output current instead of
+  four (section 1.30).
+- OTA2 runs at half its gm with C1 cut from 132 + 132 to 42 + 42 units, and
+  OTA3 takes two ota_fb units instead of three.
+- Each cmfb loop's tail is two ibf units a side (If/4), which holds 51 degrees
+  on the output loop and 65 degrees on the internal one, extracted.
+
+The noise of S1 chose among them. ``benches/blocks/noise_split.py --roles``
+runs ``.noise`` of the trimmed channel and splits the input-referred noise
+from 1 Hz to 1 kHz by the device groups of S1 (same commits and codes as the
+table, schematic):
+
+============================= ============ ============
+S1 group (uV rms)             Before       After
+============================= ============ ============
+Each ota_fb mirror            8.71 (x4)    8.16 (x3)
+OTA1 pair                     7.19         7.22
+OTA1 loads                    5.39         5.81
+OTA2 mirrors                  3.34         4.54
+Each ota_fb load              3.81         3.35
+Each ota_fb pair              2.41         3.44
+Each ota_fb degeneration      1.76         2.68
+Total input noise             22.96        20.81
+============================= ============ ============
+
+The feedback OTAs' mirrors dominate, so taking one ota_fb unit out of OTA3
+lowered the noise while it saved current, and the 2:1 copies had to keep
+their mirror noise (section 1.30). OTA1 was left at its current: its pair is
+the second source, and its gm sets K with C2.
+
+The supply row reads 297.25 nA at slow_cold (``signoff sim
+signoff/rathmo.toml supply --corner slow_cold``, extracted section, trimmed
+F = 19, G = 16), against 400 nA. The stretch of 250 nA at tt is missed by
+about 14 nA; the internal cmfb at its own tail count (about 3 nA a section)
+and the vcm buffer at half its current were not tried.
 
 1.20 vcm pin under load
 -----------------------
@@ -794,13 +845,160 @@ slow_cold and fast_hot). The bench now names the figure as printed
 (``as_printed`` in ``signoff/rathmo.toml``), and the run of commit e96cfca
 passes the row with the same values.
 
+1.30 Feedback OTAs behind 2:1 copies
+------------------------------------
+
+The ``ota_fb`` pair now runs at half the output current, and each drain
+reaches the output through a 2:1 copy of equal units, so the cell draws three
+times its output current instead of four. ``benches/blocks/ota_cells.py``
+(each cell alone, F = 14, G = 4, ibw at 0.073 If, schematic) gives:
+
+=========== =================== ============ ===================== =============
+Cell        gm at 0/27/70 C     Lag at       THD tt/ss/ff (%),     Offset sigma
+            (nS)                118 Hz (deg) at the swing          (mV, tt)
+=========== =================== ============ ===================== =============
+ota_in      153.5/154.8/156.3   0.02         0.070/0.081/0.054,    1.03
+                                             22.5 mV
+ota_int     7.39/7.90/8.53      1.35 to 1.40 0.674/0.828/0.477,    7.24
+                                             200 mV
+ota_fb      14.73/15.74/16.98   0.65 to 0.68 0.659/0.812/0.463,    12.0
+                                             200 mV
+=========== =================== ============ ===================== =============
+
+Offsets are over 30 seeds. ss and ff hold gm within 1% of tt. These failures were met on the way.
+
+- A single W = 2 um unit as the 2:1 mirror device gave 9.8 uV of input noise
+  from each ota_fb mirror and 24.9 uV in all at ff. Each mirror unit is now
+  two W = 1 um, L = 20 um devices in series (W/L 1/40, 40 um2 of gate): the
+  cell's noise current fell from 1.79 to 1.55 pA/rtHz at 118 Hz, the channel
+  reads 23.0 uV at ff, and the copy's lag at 118 Hz rose from 0.54 to
+  0.67 degrees, under the 1 degree allowed.
+- A well-driven pair at half its current keeps more than half its gm (5.6%
+  more), and ``ota_int`` at half current gave 0.527 of its gm, which moved f0
+  up 5.7% and K down 5%. The trim absorbs both; the DACs were re-centred for
+  them (section 1.33).
+- Mismatch samples 15 and 25 of ``benches/blocks/section_dc.py`` found no DC
+  solution from the kit's start values; the bench now finds each sample in
+  two passes, the second started from the nodesets of the first. The largest
+  internal pair DC of 32 samples is 74.9 mV at tt, inside the 186 mV range
+  of the internal node.
+- A nodeset pass at ff (extracted, F = 16, G = 8) hung for more than
+  10 minutes in a transient fallback at a gmin of 1e-12 S. The pass was not
+  given its own time-out; the benches refuse a transient fallback as before.
+
+1.31 Section references at a fraction
+-------------------------------------
+
+The bias delivers every section reference at a fraction of what it sets,
+each ratio counted in equal units (``benches/blocks/bias_codes.py``, bias
+alone, schematic). These failures were met.
+
+- The gain reference built from one If/8 stack gave Ig/If a sigma of 1.88%
+  over 30 samples at tt. Two stacks at If/4 (XMNN W = 28 um) give 1.34%.
+- The Iref diode split into four W = 7 um units moved the f0 base by 3.3%
+  over the corners, because the units left the W of 7 um and more bin. One
+  W = 28 um diode with the comparator feed XMNC at a quarter of its W/L
+  (W = 13.48 um, L = 16 um) holds it within 0.05%.
+- The bias start-up figure at slow_cold read 60 ms, from trapezoidal ringing
+  in the deck. With Gear integration it reads 11.0 ms.
+- The masters at a quarter of their current match worse: the ibf copy sigma
+  rose from 0.43% to 0.89%. It is recorded and not repaired.
+
+``benches/dac_leak.sp`` applies the present unit inputs at 70 C (f0 DAC
+408.1 pA, an LSB of 102.0 pA; gain DAC 59.97 pA, an LSB of 15.0 pA at
+F = 0) and reads a leakage of 0.0084 LSB (f0) and 0.054 LSB (gain) at tt,
+and at most 0.066 LSB at ff, against 0.1 LSB.
+
+1.32 OTA1 tail unit
+-------------------
+
+With the section references at a fraction, OTA1's tails and the XMG diode
+were single W = 0.68 um, L = 20 um units, and the gain code of 10 mismatch
+samples at tt spread from G = 6 to 26 (sigma 6.24 codes), mostly from the
+one-unit diode (13.6 um2). The OTA1 tail unit is now W = 2.72 um, L = 20 um
+for XMG, OTA1's six tail devices and the servo's replica diode and tails;
+the sigma fell to 2.82 codes on the same samples, and the drawn section passes
+DRC and LVS with the wider unit.
+
+1.33 Gain DAC re-centred
+------------------------
+
+OTA2 at half gm, OTA3 of two units and the wider OTA1 unit moved the nominal
+gain code. The gain DAC is now Ig = If (0.718 + 0.0074 G), base XMNG
+W = 20.10 um, L = 8 um, and the unit mirror L = 13.73 um. On the whole channel
+with the section extracted (``benches/blocks/trim_law.py``, commit e57696e,
+27 C and 1.8 V) the midband gain at G = 16 reads 715.0, 699.4 and 731.6 at
+tt, slow_cold and fast_hot, and G = 0 and 31 span 460 to 1030, so the nominal
+part trims near G = 16 at every corner. f0 at F = 16 peaks at 124.4, 109.9
+and 141.5 Hz. The channel follows If to the power 0.976 to 0.980 and Ig/If
+to 2.73 to 2.77, and ``rathmo.trim`` uses 0.978 and 2.75.
+
+1.34 Folded gm servo
+--------------------
+
+At ff, 70 C and 2.0 V the PMOS replica of the former servo sat at a V_SD of
+85 mV and the DC loop gain fell to 3.5 at F = 0, while the loop margin row
+still passed. The NMOS replica's drains are now folded through PMOS diodes of
+six units into comparison nodes of their own (cx, cy), the output is three
+units gated by cy onto pw, and 20 pF of MIM (100 um by 100 um) on cy sets the
+dominant pole. These failures were met.
+
+- With the NMOS replica and the well replica on shared comparison nodes the
+  two sources sat about 0.2 V apart at fast_hot, too little for both drains.
+  The fold gives each replica its own drain headroom.
+- One diode unit and one unit a side fix the NMOS replica at If/2, while the
+  well replica at matched drive needs about 1.16 times that. The 1:6 fold
+  ratio lets the well replica run near ibw.
+- The fold gates, pw and the tail master swing hundreds of mV on sub-nA
+  currents, and the servo took 28 ms to start at slow_cold F = 0. A switched
+  start-up current into cy, released once the output unit's copy exceeds the
+  detector's pull-up, starts it; the switch leaks 1.9e-7 of the output at
+  fast_hot once open.
+- A start-up sink on the tail master, released by a detector on cy, left a
+  second DC state at slow_cold F = 0 (ibw 0.445 nA against 0.482 nA). Nothing
+  released by the output detector now touches the replica tail.
+- PMOS start-up switches with their n-well on vdd stalled 100 mV short at
+  slow_cold from body effect; each switch has its own n-well on its source.
+- The divider fed from one ifs copy fell back to a transient operating point
+  at slow_cold F = 0; two fold units of nb (Inb/3) converge and start faster.
+
+``signoff sim signoff/rathmo.toml servo --corner fast_hot`` on commit
+e57696e (extracted section) reads a loop gain of 109.8, 56.7 degrees of
+margin, 8.02 U_T as the least V_DS of the devices meant to be saturated,
+replica tails of 0.359 and 0.967 nA, ibw of 0.511 and 1.385 nA and an idle
+current of 6.61 and 17.08 nA at F = 0 and 31, each inside its window. The
+planted fault ``tests/faults/servo_output_left_out.patch`` leaves the output
+device out, and the ibw window at F = 0 catches it.
+
+1.35 vcm pin under leakage
+--------------------------
+
+A DC leakage of 1 nA from the vcm pin to one rail left the trimmed channel
+with no DC solution at the benches' gmin. The vcm_buffer bench now sweeps 1,
+3 and 10 nA to each rail, each point its own operating point from the kit's
+start values in two passes, a transient fallback refused, and the pin carries
+2 pF of pad in every bench. On commit 0769001 with the section extracted the
+largest move of the pin is 0.304 mV at tt, 0.363 mV at slow_cold and
+0.264 mV at fast_hot, against 5 mV. A power-up with 10 nA present from the
+start reaches the bench's operating point within 5 uV (slow_cold sunk, tt
+sourced); the fast_hot power-up was stopped unfinished. These failures were
+met.
+
+- The sweep found its loaded points only from the unloaded solution, because
+  the servo's divider at c8638af did not converge at 1e-15 S. The divider's
+  feed was changed (section 1.34), and each point now starts from the kit's
+  values.
+- A first pass at slow_cold stopped at a point with the divider collapsed and
+  5.8 uA of supply, which Newton could not hold even from its own nodesets: a
+  convergence failure, not a second DC state.
+
 2. Open design problems
 =======================
 
 The rows that are still open are listed, with their figures, in
 ``signoff/pending``. In short:
 
-- The supply current is about 500 nA at tt against 400 nA (section 1.19).
+- The supply stretch of 250 nA at tt is missed by about 14 nA (section 1.19).
 
 3. Working range and offsets of the section
 ===========================================

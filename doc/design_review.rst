@@ -8,8 +8,11 @@ Rathmo plan review findings
 The plan was reviewed before design work by reading and hand calculation,
 without circuit simulation (R1 to R8, C1 to C4). A second round read the
 first cut as built, with short runs of single blocks, and then revision 2 of
-the plan by hand (N1 to N3, B1 to B4). The findings are listed below, each
-with the failing case, its severity, the fix and the run that covers it.
+the plan by hand (N1 to N3, B1 to B4). A third round read the channel as
+built, with runs at the corners, on mismatch samples and under application
+faults; its findings on the servo, the start-up rows, the supply current and
+the vcm pin are T2, T3, T4 and T6. The findings are listed below, each with
+the failing case, its severity, the fix and the run that covers it.
 Severity is *blocking* where a row of the specification fails on some parts,
 *degrading* where margin is lost.
 
@@ -168,6 +171,44 @@ Severity is *blocking* where a row of the specification fails on some parts,
      - The budget is 6.5 mV sigma, and OTA2 is its own cell with four times
        the mirror and load area, its loads on the internal node's loop.
      - threshold row (30 samples), offset terms in design notes 3.2 and 3.4
+   * - T2
+     - With the servo's output device removed at tt, ibw fell 23% and every
+       start-up row still passed, because the cmfb loops hold the common
+       modes whatever the tails carry.
+     - blocking
+     - The servo bench holds absolute windows on the replica tail, the ibw
+       copies and the servo's idle current at F = 0 and 31, and the start-up
+       deck reads the same at the end of its ramp.
+     - servo_tail, servo_ibw and servo_idle rows, startup_tail, startup_ibw
+       and startup_idle rows, fault servo_output_left_out (caught by
+       servo_ibw_f0)
+   * - T3
+     - At ff, 70 C and 2.0 V the PMOS replica sat at a V_SD of 85 mV and the
+       servo's DC loop gain fell to 3.5 at F = 0, while its margin row passed.
+     - degrading
+     - The NMOS replica's drains fold through PMOS diodes into comparison
+       nodes of their own, so each replica has its own headroom (design
+       notes 1.34).
+     - servo_vds (4 U_T or more) and servo_loop_gain (50 or more) rows at
+       F = 0 and 31 and every corner
+   * - T4
+     - The supply row's record named the wrong cause: at tt 500 nA, most of it
+       in branches that set no gm (full-size references, 1:1 copies of the
+       feedback pairs, full-current masters).
+     - blocking
+     - Section references at a fraction counted in units, ota_fb behind 2:1
+       copies, OTA2 at half gm with C1 cut, OTA3 of two units, bias masters at
+       a quarter; branch tables before and after in design notes 1.19.
+     - supply row at every corner (297.25 nA at slow_cold), noise row,
+       ``benches/blocks/branches.py``
+   * - T6
+     - A DC leakage of 1 nA from the vcm pin to one rail left the trimmed
+       channel with no DC solution at the benches' gmin.
+     - blocking
+     - The servo's divider converges at 1e-15 S (design notes 1.34, 1.35);
+       the pin carries 2 pF of pad in every bench.
+     - vcm_drive row, which sweeps 1, 3 and 10 nA to each rail, each point
+       its own operating point with a transient fallback refused
 
 2. Trim estimate at Q plus 10%
 ==============================
