@@ -147,10 +147,10 @@ channel with the section extracted (``benches/blocks/trim_law.py``).
      - Step
    * - F = 0 to 31
      - If = Iref (0.709 + 0.0357 F)
-     - 1.9% to 4.8% of f0
+     - 1.9% to 4.9% of f0
    * - G = 0 to 31
-     - Ig = If (0.8448 + 0.00878 G)
-     - 2.1% to 2.8% of the midband gain
+     - Ig = If (0.718 + 0.0074 G)
+     - 2.2% to 2.8% of the midband gain
 
 With the part at F = G = 16 and ``ten`` high, small tones at 100 Hz and
 140 Hz are applied, and the differential gain of the filter is read at each
@@ -237,19 +237,20 @@ The blocks of the channel are listed below with their role.
      - Role
    * - ota_in
      - OTA1, NMOS pair in weak inversion with two triode devices in parallel
-       between the sources, k = 1.75, 6.8 nA a side
+       between the sources, k = 1.75, three tail units of Ig/4 a side
    * - ota_fb
-     - OTA3 (three in parallel) and OTA4, PMOS pair driven on its n-wells with
+     - OTA3 (two in parallel) and OTA4, PMOS pair driven on its n-wells with
        gates at vss, degeneration at k = 2.5, linear range about four times
-       that of a gate-driven pair
+       that of a gate-driven pair; the pair runs at half the output current
+       behind 2:1 copies of equal units
    * - ota_int
-     - OTA2, the integrator, as ota_fb with four times the mirror and load
-       area for offset
+     - OTA2, the integrator, as ota_fb at half its gm with 1:1 copies and
+       four times the mirror and load area for offset
    * - cmfb
      - Common-mode detector of one node pair, sets the PMOS loads of every OTA
        on it
    * - bpf_core, bpf_section
-     - Biquad of OTA1 to OTA4 with C1 of 132 + 132 and C2 of 8 + 8 floating
+     - Biquad of OTA1 to OTA4 with C1 of 42 + 42 and C2 of 8 + 8 floating
        0.2 pF MIM units, 3 pF to vss on each output and internal node, and
        its two common-mode loops
    * - trim_dac
@@ -258,7 +259,9 @@ The blocks of the channel are listed below with their role.
      - Base mirrors, both DACs, cascoded distribution mirrors, vcm and start-up
    * - gm_servo
      - Well-driven replica of ota_fb against a gate-driven replica of OTA1 from
-       one divider on vcm; sets the ota_fb tails through ibw
+       one divider on vcm, the NMOS replica folded into comparison nodes of
+       its own, 20 pF on the integrating node; sets the ota_fb tails through
+       ibw
    * - vcm_buffer
      - Class-AB follower that drives the vcm pin with at least 10 nA each way
    * - comparator
@@ -272,9 +275,9 @@ The blocks of the channel are listed below with their role.
 ===============
 
 The first section is drawn by ``layout/bpf_section.py`` from the kit's Magic
-device generators and measures 547.5 um by 451.8 um. OTA1's pair and
+device generators and measures 483.8 um by 362.9 um. OTA1's pair and
 degeneration devices are interdigitated in common centroid, each well-driven
-pair sits in two mirrored n-wells, C1 (132 + 132 units) and C2 (8 + 8 units)
+pair sits in two mirrored n-wells, C1 (42 + 42 units) and C2 (8 + 8 units)
 are common-centroid checkerboards of 0.2 pF MIM units inside dummy rings, and
 the mirrors are in common centroid. ``signoff run signoff/bpf_section.toml``
 checks it with Magic DRC, KLayout DRC and netgen LVS, and runs the
