@@ -33,7 +33,7 @@ Rathmo is a trimmed ventricular sense channel for an implantable pacemaker chip 
                     └──► vcm_buffer ──► vcm└──────────┘
 ```
 
-Each section holds OTA1 (`ota_in`), OTA2 (`ota_int`), OTA3 (three `ota_fb`), OTA4 (`ota_fb`), C1 and C2 as arrays of 0.2 pF MIM units, and a `cmfb` loop on each node pair. The servo compares a well-driven replica of `ota_fb` with a gate-driven replica of OTA1 and returns its result to every section through the `ibw` ports. The test buffer is enabled only for the production trim, which reads S3's output at `tp` and `tn`.
+Each section holds OTA1 (`ota_in`), OTA2 (`ota_int`), OTA3 (two `ota_fb`), OTA4 (`ota_fb`), C1 and C2 as arrays of 0.2 pF MIM units, and a `cmfb` loop on each node pair. The servo compares a well-driven replica of `ota_fb` with a gate-driven replica of OTA1 and returns its result to every section through the `ibw` ports. The test buffer is enabled only for the production trim, which reads S3's output at `tp` and `tn`.
 
 ## 1. Results
 
@@ -94,7 +94,7 @@ Other targets:
 
 ## 3. Layout
 
-The first section is drawn by `layout/bpf_section.py` with gdstk from the kit's Magic device generators: 547.5 um by 451.8 um, OTA1's pair and degeneration interdigitated in common centroid, each well-driven pair in two mirrored n-wells, C1 (132 + 132 units) and C2 (8 + 8 units) as common-centroid checkerboards of 0.2 pF MIM units inside dummy rings, and the mirrors in common centroid. Design notes 1.11 gives its extracted figures.
+The first section is drawn by `layout/bpf_section.py` with gdstk from the kit's Magic device generators: 483.8 um by 362.9 um, OTA1's pair and degeneration interdigitated in common centroid, each well-driven pair in two mirrored n-wells, C1 (42 + 42 units) and C2 (8 + 8 units) as common-centroid checkerboards of 0.2 pF MIM units inside dummy rings, and the mirrors in common centroid. Design notes 1.11 gives its extracted figures.
 
 ![S1 layout](doc/layout_bpf_section.png)
 
