@@ -10,7 +10,7 @@
 * The input diode is four units, so one step is a quarter of iin. That keeps
 * the unit mirrors in bias at a current they copy well while each DAC's step
 * follows its master down to a quarter.
-XMD_0      iin       iin    vss       vss  sky130_fd_pr__nfet_01v8 W=1     L=20  ad=0.29   as=0.29   pd=2.58   ps=2.58 $ diode, four units of 14 to 104 pA, gm/ID 25
+XMD_0      iin       iin    vss       vss  sky130_fd_pr__nfet_01v8 W=1     L=20  ad=0.29   as=0.29   pd=2.58   ps=2.58 $ diode, four units of 15 to 102 pA, gm/ID 25
 XMD_1      iin       iin    vss       vss  sky130_fd_pr__nfet_01v8 W=1     L=20  ad=0.29   as=0.29   pd=2.58   ps=2.58
 XMD_2      iin       iin    vss       vss  sky130_fd_pr__nfet_01v8 W=1     L=20  ad=0.29   as=0.29   pd=2.58   ps=2.58
 XMD_3      iin       iin    vss       vss  sky130_fd_pr__nfet_01v8 W=1     L=20  ad=0.29   as=0.29   pd=2.58   ps=2.58

@@ -499,8 +499,16 @@ the second source, and its gm sets K with C2.
 The supply row reads 297.25 nA at slow_cold (``signoff sim
 signoff/rathmo.toml supply --corner slow_cold``, extracted section, trimmed
 F = 19, G = 16), against 400 nA. The stretch of 250 nA at tt is missed by
-about 14 nA; the internal cmfb at its own tail count (about 3 nA a section)
-and the vcm buffer at half its current were not tried.
+about 14 nA on the extracted section, while the schematic section, which
+trims to F = 11 without its wiring capacitance, reads 242.08 nA. One step
+toward it was tried on the schematic and not adopted: the internal cmfb with
+one tail unit a side (If/8) and its load master at half W/L, so that the
+ota_int loads keep their current, read 226.4 nA at tt (F = 10, G = 15), about
+9 nA of it from the three loops and the rest from the code one step lower.
+Its loop bench did not run, because the bench finds the detector by the cell
+name, and the drawn section would need the cell redrawn. With the extracted
+section it would leave the channel near 255 nA, so the comparator feed or the
+vcm buffer would also have to give about 5 nA.
 
 1.20 vcm pin under load
 -----------------------
@@ -992,13 +1000,39 @@ met.
   5.8 uA of supply, which Newton could not hold even from its own nodesets: a
   convergence failure, not a second DC state.
 
+1.36 Start-up deck at fast_hot
+------------------------------
+
+The start-up deck at fast_hot did not finish within 45 minutes on an earlier
+state of the servo, with six other simulations on the machine, and was not
+repeated on that state. With the merged servo (commit cc304b1) the same deck
+runs F = 0 in 496 s of CPU alone (55 ms from the 1 ms ramp). Most of that
+time goes to the first 0.2 V of the ramp, where the whole channel is below
+its thresholds: Newton needs about 27 iterations a time point at steps of
+2 ns to 30 ns, and about a quarter of the points are rejected, against
+2 iterations a point in a transient from the operating point at full supply.
+Over the first 5 us a larger ITL4 left the count unchanged, Gear of order 2
+ran at about the same rate, trapezoidal integration halved it (it stalls
+further up the ramp, section 1.25), and leaving out the comparator with the
+test buffer, two of the sections or the servo cut it by 61%, 37% and 12%.
+``signoff sim signoff/rathmo.toml startup --corner fast_hot`` on commit
+e57696e (extracted section) reads a settling time of 32.5 ms, the servo's own
+19.2 ms, 0.0006 mV between the ramp's end and the operating point and every
+servo window met, in 30 minutes of wall time for both codes on a loaded
+machine. At slow_cold the deck reads 30.6 ms (servo 26.6 ms). The ``sense``
+output pulses while the channel settles after power-up (3.4 ms to 34 ms at
+fast_hot and F = 0, with the inputs 5 mV apart), which no row holds.
+
 2. Open design problems
 =======================
 
-The rows that are still open are listed, with their figures, in
-``signoff/pending``. In short:
+No row of the specification is open, and ``signoff/pending`` is empty. These
+remain:
 
-- The supply stretch of 250 nA at tt is missed by about 14 nA (section 1.19).
+- The supply stretch of 250 nA at tt is missed by about 14 nA on the extracted
+  section (section 1.19). A stretch row gates nothing.
+- ``sense`` pulses for about 30 ms after power-up while the sections settle
+  (section 1.36).
 
 3. Working range and offsets of the section
 ===========================================
