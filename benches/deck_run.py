@@ -36,10 +36,13 @@ def main():
     # The deck's own op at 1e-15 S starts from the nodes of a first pass at a
     # larger gmin, as the channel benches do. From the kit's start values
     # Newton and both steppings fail on some mismatch draws, and on the same
-    # circuit with its devices listed in another order.
+    # circuit with its devices listed in another order. The deck tests each of
+    # its operating points and prints the figures that need a DC solution only
+    # from one, so a transient fallback is left to it.
     try:
         text = spice.with_nodesets(text, folder, deck.stem)
-        log = spice.run(text, folder, deck.stem, timeout=int(env.get("DECK_TIMEOUT", "2700")))
+        log = spice.run(text, folder, deck.stem, timeout=int(env.get("DECK_TIMEOUT", "2700")),
+                        own_dc_check=True)
     except spice.SimulationError as error:
         raise SystemExit(f"{deck.stem}: {error}")
     for line in log.splitlines():

@@ -976,7 +976,13 @@ margin, 8.02 U_T as the least V_DS of the devices meant to be saturated,
 replica tails of 0.359 and 0.967 nA, ibw of 0.511 and 1.385 nA and an idle
 current of 6.61 and 17.08 nA at F = 0 and 31, each inside its window. The
 planted fault ``tests/faults/servo_output_left_out.patch`` leaves the output
-device out, and the ibw window at F = 0 catches it.
+device out. The channel then has no DC solution that ngspice finds at
+1e-15 S, and the bench first refused the run as a whole, which the fault
+check counts as no value rather than a miss. The tail, ibw and idle windows
+are now read from a settled transient (3 ms to 6 ms) after each operating
+point, the headroom, loop and leak figures are printed only where the
+operating point holds the inputs on vcm, and the faulty servo reads
+1.3e-5 nA of ibw at F = 0 against the window from 0.39 nA (tt).
 
 1.35 vcm pin under leakage
 --------------------------

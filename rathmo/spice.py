@@ -133,11 +133,13 @@ def cell_includes(names):
 # Runs
 # ------------------------------------------------------------------------------
 
-def run(deck_text, folder, name="run", timeout=1800):
+def run(deck_text, folder, name="run", timeout=1800, own_dc_check=False):
     """Run one ngspice deck in batch mode; returns the log text.
 
     Outside sign-off the run gets the same start-up file as sign-off's runs,
-    because ngbehavior changes the mismatch draw of a seed.
+    because ngbehavior changes the mismatch draw of a seed. A deck that tests
+    each of its operating points itself and prints only what stands on them
+    passes own_dc_check, and its transient fallbacks are left to it.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -170,7 +172,7 @@ def run(deck_text, folder, name="run", timeout=1800):
     # Where Newton, gmin and source stepping all fail, ngspice takes the end of
     # a 10 us transient as the operating point. With nanoampere currents and
     # picofarad nodes that state is far from DC, so such a run is refused.
-    if "Transient op started" in text:
+    if "Transient op started" in text and not own_dc_check:
         raise SimulationError(f"no DC operating point, ngspice fell back to a transient: see {log}")
     return text
 
