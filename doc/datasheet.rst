@@ -312,14 +312,14 @@ the loop gain is read at F = 0, 16 and 31 for the output loop (loaded by a
 following section) and the internal loop (of a section loaded by the
 comparator). The start-up deck ramps the supply in 1 ms at F = 0 and 31 and
 compares each node pair's common mode with the operating point of the same
-circuit.
+circuit, and reads the servo's replica tail, ibw and idle current at the end
+of the ramp against the same absolute windows as the servo bench.
 
 10. Known limitations
-====================
+=====================
 
-The supply rows below are not met in the run of section 4; the binding one
-stands in ``signoff/pending`` with its figures and the attempts made. The last
-row is met, with the least margin of the design.
+Every row of section 4 is met at every corner. The rows below are met with
+the least margin, or are stretch goals that gate nothing.
 
 .. list-table::
    :header-rows: 1
@@ -327,14 +327,13 @@ row is met, with the least margin of the design.
 
    * - Row
      - Status
-   * - Supply current
-     - 500.0 nA at tt against 400 nA. Every section current follows If,
-       which f0 = gm/C fixes for the section's capacitance. Scaling the
-       capacitors and If by 0.638 met the current but moved the midband gain
-       at fast_hot to 627.1, through the servo's dependence on supply at the
-       lower current (design notes 1.19).
    * - Supply current, stretch
-     - 250 nA, missed with the supply row.
-   * - Midband gain margin
-     - Met on every corner and every trim proof sample, but the lowest sample
-       at fast_hot reads 672.5 against the limit of 670 (section 5).
+     - 250 nA at tt, missed by about 14 nA on the extracted section. The
+       schematic section reads 242 nA, and the internal common-mode loop at
+       its own tail count would save about 9 nA (design notes 1.19).
+   * - Common-mode loop phase margin
+     - Met at 45 degrees or more at every corner, with 49.6 degrees at
+       fast_hot, the least of the design's loops.
+   * - Sense after power-up
+     - ``sense`` pulses for about 30 ms after the supply ramp while the
+       sections settle (design notes 1.36); no row holds it.
