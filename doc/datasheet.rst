@@ -163,8 +163,8 @@ The tones sit where a Q error of 10% moves the trimmed gain by under 1%.
 The trim is proven by ``make trimproof`` on 30 fixed-seed mismatch samples at
 each corner, each trimmed through the test pins at 27 C and 1.8 V on the
 corner's process and measured at the corner, with S1 to S3 extracted. The
-yield of each row, from the record ``doc/trimproof.rst`` (commit 51fc1a6,
-extracted section), is listed below.
+yield of each row, from the record ``doc/trimproof.rst`` (run started on
+commit 22b842b, extracted section), is listed below.
 
 .. list-table::
    :header-rows: 1
@@ -185,7 +185,7 @@ extracted section), is listed below.
      - 30 of 30
      - 30 of 30
      - 30 of 30
-     - -11.1 to +8.6
+     - -12.3 to +8.1
    * - slow_cold
      - 30 of 30
      - 30 of 30
@@ -193,7 +193,7 @@ extracted section), is listed below.
      - 30 of 30
      - 30 of 30
      - 30 of 30
-     - -9.9 to +12.1
+     - -10.7 to +11.6
    * - fast_hot
      - 30 of 30
      - 30 of 30
@@ -201,11 +201,12 @@ extracted section), is listed below.
      - 30 of 30
      - 30 of 30
      - 30 of 30
-     - -10.2 to +12.2
+     - -13.5 to +7.3
 
-Every sample holds every row. Over the 90 samples the trimmed F runs from 5 to
-26 and G from 5 to 24, and the midband gain from 672.5 (fast_hot) to 720.2
-(tt), so the gain's lower limit is the nearest, 2.5 away (design notes 1.28).
+Every sample holds every row. Over the 90 samples the trimmed F runs from 7 to
+22 and G from 8 to 25, and the midband gain from 674.2 (slow_cold) to 737.0
+(fast_hot), 4.2 above the lower limit and 3.0 below the upper one (design
+notes 1.37).
 
 .. image:: trimproof.png
 
@@ -331,6 +332,10 @@ the least margin, or are stretch goals that gate nothing.
      - 250 nA at tt, missed by about 14 nA on the extracted section. The
        schematic section reads 242 nA, and the internal common-mode loop at
        its own tail count would save about 9 nA (design notes 1.19).
+   * - Midband gain margin
+     - Met on every corner and every trim proof sample, with the lowest
+       sample at 674.2 (slow_cold) and the highest at 737.0 (fast_hot)
+       against 670 to 740 (section 5).
    * - Common-mode loop phase margin
      - Met at 45 degrees or more at every corner, with 49.6 degrees at
        fast_hot, the least of the design's loops.

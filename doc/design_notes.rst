@@ -1029,6 +1029,30 @@ machine. At slow_cold the deck reads 30.6 ms (servo 26.6 ms). The ``sense``
 output pulses while the channel settles after power-up (3.4 ms to 34 ms at
 fast_hot and F = 0, with the inputs 5 mV apart), which no row holds.
 
+1.37 Trim proof under 300 nA
+----------------------------
+
+``make trimproof JOBS=6`` started on commit 22b842b and ended with HEAD at
+71c162d, which its record names; the cells, the trim and the channel benches
+it runs are the same at both, the only change between them in its path
+being an option of ``rathmo.spice.run`` that is off by default. Every row holds
+on all 90 samples (record ``doc/trimproof.rst``).
+
+========= ======== ======== ============== ============== ============== =====================
+Corner    F        G        Midband gain   f_low (Hz)     f_high (Hz)    Threshold 3 sigma (%)
+========= ======== ======== ============== ============== ============== =====================
+tt        11 to 17 9 to 23  697.5 to 716.6 70.56 to 72.96 189.3 to 196.9 -12.3 to +8.1
+slow_cold 16 to 22 10 to 25 674.2 to 704.9 69.98 to 72.27 190.8 to 197.4 -10.7 to +11.6
+fast_hot  7 to 12  8 to 22  700.9 to 737.0 68.85 to 72.96 183.6 to 198.1 -13.5 to +7.3
+========= ======== ======== ============== ============== ============== =====================
+
+Every code lies at least 7 codes from either end. The lowest gain rose from
+672.5 to 674.2, but it now sits at slow_cold, and fast_hot reaches 737.0, so
+the midband gain spans 674.2 to 737.0 against the aim of 680 to 730. The
+spread between the corners (about 30 at the low end and 20 at the high end
+across the samples) is the drift from 27 C to the corner with the codes
+held; it was not worked on in this revision.
+
 2. Open design problems
 =======================
 
