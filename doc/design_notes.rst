@@ -1048,10 +1048,10 @@ fast_hot  7 to 12  8 to 22  700.9 to 737.0 68.85 to 72.96 183.6 to 198.1 -13.5 t
 
 Every code lies at least 7 codes from either end. The lowest gain rose from
 672.5 to 674.2, but it now sits at slow_cold, and fast_hot reaches 737.0, so
-the midband gain spans 674.2 to 737.0 against the aim of 680 to 730. The
-spread between the corners (about 30 at the low end and 20 at the high end
-across the samples) is the drift from 27 C to the corner with the codes
-held; it was not worked on in this revision.
+the midband gain spans 674.2 to 737.0 against the aim of 680 to 730. Each
+sample is trimmed at 27 C and 1.8 V and measured at its corner with the codes
+held; how much of the spread is drift to the corner and how much the trim's
+half step was not split out, and nothing was changed for it in this revision.
 
 2. Open design problems
 =======================
