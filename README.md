@@ -37,35 +37,46 @@ Each section holds OTA1 (`ota_in`), OTA2 (`ota_int`), OTA3 (two `ota_fb`), OTA4 
 
 ## 1. Results
 
-The table below comes from `signoff run signoff/rathmo.toml` as run by `.ci/run` on a clean clone with an empty HOME (commit e96cfca). S1, S2 and S3 are the extracted layout of the drawn section (Magic, capacitance only), and the bias, servo, vcm buffer, test buffer and comparator are schematic. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.6 V, 0 C, high R and C) and fast_hot (ff, 2.0 V, 70 C, low R and C). Each part is trimmed at 27 C and 1.8 V through the test pins on its own process and mismatch draw, and the code is then held. The model row compares the Python model with the transistors of the same run.
+The table below comes from `signoff run signoff/rathmo.toml` as run by `.ci/run` on a clean clone with an empty HOME (commit 5891f51, spec time 94 minutes on a machine shared with the trim proof). S1, S2 and S3 are the extracted layout of the drawn section (Magic, capacitance only), and the bias, servo, vcm buffer, test buffer and comparator are schematic. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.6 V, 0 C, high R and C) and fast_hot (ff, 2.0 V, 70 C, low R and C). Each part is trimmed at 27 C and 1.8 V through the test pins on its own process and mismatch draw, and the code is then held. The model row compares the Python model with the transistors of the same run.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| Lower -3 dB edge (Hz) | 63 to 77 | 69.81 | 68.70 | 70.82 | met |
-| Upper -3 dB edge (Hz) | 160 to 240 | 199.2 | 198.0 | 199.8 | met |
-| Midband gain (V/V) | 670 to 740 | 711.1 | 687.9 | 692.6 | met |
-| Trimmed F, G; distance from the DAC ends (codes) | at least 4 | 14, 17; 14 | 23, 17; 8 | 7, 16; 7 | met |
+| Lower -3 dB edge (Hz) | 63 to 77 | 71.66 | 71.17 | 70.87 | met |
+| Upper -3 dB edge (Hz) | 160 to 240 | 193.5 | 193.4 | 190.2 | met |
+| Midband gain (V/V) | 670 to 740 | 716.0 | 680.6 | 714.4 | met |
+| Trimmed F and G, distance from the DAC ends (codes) | at least 4 | 14 | 12 | 9 | met |
 | Test waveform at 1.5 x detected | 1 | 1 | 1 | 1 | met |
 | Test waveform at 0.5 x detected | 0 | 0 | 0 | 0 | met |
-| THD at 200 mV output, 120 Hz (%) | at most 1 | 0.311 | 0.332 | 0.338 | met |
-| THD on 10 mismatch samples at tt (%) | at most 1 each | 0.23 to 0.61 | | | met |
-| Input noise, 1 Hz to 1 kHz (uV rms) | at most 40 (stretch 25) | 22.16 | 21.32 | 23.93 | met, stretch met |
-| Threshold error, 30 samples at tt (%) | -15 to 15 at 3 sigma | mean -1.22, sigma 3.29, 3 sigma -11.1 to +8.6 | | | met |
-| Internal node pair DC, 30 samples at tt (mV) | at most 130 | 59.7 largest | | | met |
-| Trim code distance, 30 samples at tt (codes) | at least 4 | 5 smallest | | | met |
-| Supply current at 1.8 V, 27 C, `ten` low (nA) | at most 400 (stretch 250) | 500.0 | 574.4 | 436.4 | missed, pending |
-| DAC off leakage at 70 C (LSB) | at most 0.1 | 0.021 | 0.018 | 0.026 | met |
-| Model less transistors, midband gain (dB) | -0.5 to 0.5 | -0.0002 | 0.0000 | -0.0001 | met |
-| Common-mode loop phase margin (deg) | at least 45 | 52.3 | 55.5 | 50.2 | met |
-| gm servo loop phase margin (deg) | at least 45 | 70.2 | 73.7 | 67.4 | met |
-| Start-up from a 1 ms supply ramp (ms) | at most 50 | 19.2 | 24.6 | 7.5 | met |
-| Common mode at the end of the ramp against the operating point (mV) | at most 20 | 0.002 | 0.002 | 0.0006 | met |
-| Common mode at the operating point against vcm (mV) | at most 50 | 10.6 | 11.5 | 13.6 | met |
-| vcm error at plus and minus 10 nA (mV) | at most 5 | 0.303 | 0.363 | 0.261 | met |
-| Test buffer gain error at 100 Hz and 140 Hz, tester load (%) | at most 0.2 | 0.053 | 0.081 | 0.037 | met |
-| Test buffer current with `ten` low (nA) | at most 1 | 0.001 | 0.001 | 0.009 | met |
+| THD at 200 mV output, 120 Hz (%) | at most 1 | 0.389 | 0.416 | 0.303 | met |
+| THD on 10 mismatch samples at tt (%) | at most 1 each | 0.33 to 0.59 | | | met |
+| Input noise, 1 Hz to 1 kHz (uV rms) | at most 40 (stretch 25) | 19.89 | 18.82 | 21.97 | met, stretch met |
+| Threshold error, 30 samples at tt, mean -/+ 3 sigma (%) | -15 to 15 | -12.3 to +8.1 | | | met |
+| Internal node pair DC, 30 samples at tt (mV) | at most 130 | 82.2 largest | | | met |
+| Trim code distance, 30 samples at tt (codes) | at least 4 | 8 smallest | | | met |
+| Supply current at 1.8 V, 27 C, `ten` low (nA) | at most 400 (stretch 250) | 263.8 | 297.2 | 228.8 | met, stretch missed |
+| DAC off leakage at 70 C (LSB) | at most 0.1 | 0.054 | 0.046 | 0.066 | met |
+| Model less transistors, midband gain (dB) | -0.5 to 0.5 | -0.0003 | 0.0000 | -0.0004 | met |
+| Common-mode loop phase margin (deg) | at least 45 | 50.0 | 51.0 | 49.6 | met |
+| gm servo loop phase margin (deg) | at least 45 | 58.7 | 61.0 | 56.7 | met |
+| gm servo DC loop gain, F = 0 and 31 | at least 50 | 112.4 | 109.8 | 109.8 | met |
+| Least V_DS of a saturated servo device (U_T) | at least 4 | 12.06 | 8.48 | 8.02 | met |
+| Servo start-up switch leak over its output | at most 0.2 | 2.1e-10 | 6.3e-13 | 1.9e-07 | met |
+| Replica tail at F = 0 (nA) | 0.26 to 0.41 | 0.329 | 0.311 | 0.359 | met |
+| Replica tail at F = 31 (nA) | 0.7 to 1.11 | 0.887 | 0.836 | 0.967 | met |
+| ibw at F = 0 (nA) | 0.39 to 0.59 | 0.476 | 0.457 | 0.511 | met |
+| ibw at F = 31 (nA) | 1.06 to 1.59 | 1.29 | 1.24 | 1.39 | met |
+| Servo current at F = 0 (nA) | 4.5 to 7.3 | 5.78 | 5.26 | 6.61 | met |
+| Servo current at F = 31 (nA) | 11.7 to 18.7 | 14.8 | 13.4 | 17.1 | met |
+| Start-up from a 1 ms supply ramp (ms) | at most 50 | 34.9 | 30.6 | 32.5 | met |
+| Servo output settled after the ramp (ms) | at most 50 | 23.0 | 26.6 | 19.2 | met |
+| Common mode at the end of the ramp against the operating point (mV) | at most 20 | 0.00058 | 0.012 | 0.00057 | met |
+| Common mode at the operating point against vcm (mV) | at most 50 | 9.2 | 7.7 | 12.1 | met |
+| Servo windows at the end of the ramp | as at the operating point | | | | met |
+| vcm move under 1, 3 and 10 nA of leakage to either rail (mV) | at most 5 | 0.304 | 0.363 | 0.264 | met |
+| Test buffer gain error at 100 Hz and 140 Hz, tester load (%) | at most 0.2 | 0.052 | 0.079 | 0.037 | met |
+| Test buffer current with `ten` low (nA) | at most 1 | 0.00139 | 0.000884 | 0.00905 | met |
 
-The verdict of that run is SIGNOFF OPEN: the only failing item is the supply row, which stands in `signoff/pending` with its three recorded attempts, and the three planted faults are caught. The drawn section alone (`signoff run signoff/bpf_section.toml`, same run) is SIGNOFF PASS: zero DRC errors in Magic and KLayout, an LVS match, the section's loop margin on the extracted section, and its layout fault caught. The channel is therefore not signed off: only SIGNOFF PASS is. The production trim, proven apart from CI by `make trimproof` on 30 fixed-seed mismatch samples at each corner with the section extracted (commit 51fc1a6, the same circuits), holds every row on all 90 samples (`doc/trimproof.rst`). The datasheet (`doc/datasheet.rst`) carries the same figures with the trim proof and the detection probability of the model under noise.
+The verdict of that run is SIGNOFF FAIL: all 40 rows pass, and of the four planted faults the servo's output device left out was not caught, because the servo bench refused the faulty circuit's operating point as a whole; commit e90d02e reads the servo windows from a settled transient, which catches it. The drawn section alone (`signoff run signoff/bpf_section.toml`, same run) is SIGNOFF PASS: zero DRC errors in Magic and KLayout, an LVS match, the section's loop margin on the extracted section, and its layout fault caught. Only SIGNOFF PASS is signed off. The supply stretch of 250 nA is missed at tt (design notes 1.19), and stretch rows gate nothing. The production trim, proven apart from CI by `make trimproof` on 30 fixed-seed mismatch samples at each corner with the section extracted (run started on commit 22b842b, the same circuits), holds every row on all 90 samples, with the midband gain from 674.2 to 737.0 (`doc/trimproof.rst`). The datasheet (`doc/datasheet.rst`) carries the same figures with the trim proof and the detection probability of the model under noise.
 
 ## 2. Setting up and running
 
