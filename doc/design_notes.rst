@@ -1056,11 +1056,12 @@ half step was not split out, and nothing was changed for it in this revision.
 2. Open design problems
 =======================
 
-No row of the specification is open, and ``signoff/pending`` is empty. These
+No row of the specification is open. These
 remain:
 
 - The supply stretch of 250 nA at tt is missed by about 14 nA on the extracted
   section (section 1.19). A stretch row gates nothing.
+- The planted servo output fault is caught at tt alone (``signoff/pending``).
 - ``sense`` pulses for about 30 ms after power-up while the sections settle
   (section 1.36).
 

@@ -37,7 +37,7 @@ Each section holds OTA1 (`ota_in`), OTA2 (`ota_int`), OTA3 (two `ota_fb`), OTA4 
 
 ## 1. Results
 
-The table below comes from `signoff run signoff/rathmo.toml` as run by `.ci/run` on a clean clone with an empty HOME (commit 5891f51, spec time 94 minutes on a machine shared with the trim proof). S1, S2 and S3 are the extracted layout of the drawn section (Magic, capacitance only), and the bias, servo, vcm buffer, test buffer and comparator are schematic. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.6 V, 0 C, high R and C) and fast_hot (ff, 2.0 V, 70 C, low R and C). Each part is trimmed at 27 C and 1.8 V through the test pins on its own process and mismatch draw, and the code is then held. The model row compares the Python model with the transistors of the same run.
+The table below comes from `signoff run signoff/rathmo.toml` as run by `.ci/run` on a clean clone with an empty HOME (commit e90d02e, spec time 78 minutes on a machine shared with the trim proof). S1, S2 and S3 are the extracted layout of the drawn section (Magic, capacitance only), and the bias, servo, vcm buffer, test buffer and comparator are schematic. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.6 V, 0 C, high R and C) and fast_hot (ff, 2.0 V, 70 C, low R and C). Each part is trimmed at 27 C and 1.8 V through the test pins on its own process and mismatch draw, and the code is then held. The model row compares the Python model with the transistors of the same run.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
@@ -76,7 +76,7 @@ The table below comes from `signoff run signoff/rathmo.toml` as run by `.ci/run`
 | Test buffer gain error at 100 Hz and 140 Hz, tester load (%) | at most 0.2 | 0.052 | 0.079 | 0.037 | met |
 | Test buffer current with `ten` low (nA) | at most 1 | 0.00139 | 0.000884 | 0.00905 | met |
 
-The verdict of that run is SIGNOFF FAIL: all 40 rows pass, and of the four planted faults the servo's output device left out was not caught, because the servo bench refused the faulty circuit's operating point as a whole; commit e90d02e reads the servo windows from a settled transient, which catches it. The drawn section alone (`signoff run signoff/bpf_section.toml`, same run) is SIGNOFF PASS: zero DRC errors in Magic and KLayout, an LVS match, the section's loop margin on the extracted section, and its layout fault caught. Only SIGNOFF PASS is signed off. The supply stretch of 250 nA is missed at tt (design notes 1.19), and stretch rows gate nothing. The production trim, proven apart from CI by `make trimproof` on 30 fixed-seed mismatch samples at each corner with the section extracted (run started on commit 22b842b, the same circuits), holds every row on all 90 samples, with the midband gain from 674.2 to 737.0 (`doc/trimproof.rst`). The datasheet (`doc/datasheet.rst`) carries the same figures with the trim proof and the detection probability of the model under noise.
+The verdict of that run is SIGNOFF FAIL: all 40 rows pass and three of the four planted faults are caught, while the servo's output device left out is caught at tt alone, because at slow_cold and fast_hot the servo bench's headroom list names nodes of the removed stack; that fault stands in `signoff/pending`, so the verdict on the present commit is SIGNOFF OPEN. The drawn section alone (`signoff run signoff/bpf_section.toml`, same run) is SIGNOFF PASS: zero DRC errors in Magic and KLayout, an LVS match, the section's loop margin on the extracted section, and its layout fault caught. Only SIGNOFF PASS is signed off. The supply stretch of 250 nA is missed at tt (design notes 1.19), and stretch rows gate nothing. The production trim, proven apart from CI by `make trimproof` on 30 fixed-seed mismatch samples at each corner with the section extracted (run started on commit 22b842b, the same circuits), holds every row on all 90 samples, with the midband gain from 674.2 to 737.0 (`doc/trimproof.rst`). The datasheet (`doc/datasheet.rst`) carries the same figures with the trim proof and the detection probability of the model under noise.
 
 ## 2. Setting up and running
 
