@@ -982,7 +982,11 @@ check counts as no value rather than a miss. The tail, ibw and idle windows
 are now read from a settled transient (3 ms to 6 ms) after each operating
 point, the headroom, loop and leak figures are printed only where the
 operating point holds the inputs on vcm, and the faulty servo reads
-1.3e-5 nA of ibw at F = 0 against the window from 0.39 nA (tt).
+1.3e-5 nA of ibw at F = 0 against the window from 0.39 nA (tt). At slow_cold
+and fast_hot the faulty circuit does converge, and the headroom list then
+names nodes of the removed output stack, so ngspice reports an error and the
+run gives no value. The fix, a headroom list that reads only devices present
+in the netlist, is not made; the fault stands in ``signoff/pending``.
 
 1.35 vcm pin under leakage
 --------------------------
