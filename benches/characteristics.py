@@ -33,6 +33,24 @@ def limit_text(row):
     return f"at most {high:g}"
 
 
+def conditions(row):
+    """Words for a row's own supply and temperature, which replace the corner's."""
+    at = dict(row.get("at", {}))
+    words = {"vdd": "V", "temp": "C"}
+    unknown = set(at) - set(words)
+    if unknown:
+        raise SystemExit(f"row {row['name']}: no words for the condition {', '.join(sorted(unknown))}")
+    if not at:
+        return ""
+    named = []
+    for key, unit in words.items():
+        if key in at:
+            levels = at[key] if isinstance(at[key], list) else [at[key]]
+            named.append(" and ".join(f"{level:g}" for level in levels) + f" {unit}")
+    kept = ["process", "passives"] + (["supply"] if "vdd" not in at else [])
+    return f", at {' and '.join(named)} on each corner's {', '.join(kept[:-1])} and {kept[-1]}"
+
+
 def number(value):
     if not math.isfinite(value):
         return str(value)
@@ -81,8 +99,9 @@ def main():
              f"The figures below come from {arguments.name}, with S1 to S3 simulated as",
              "the extracted layout of the drawn section and the other blocks as schematic.",
              "Each part is trimmed at 27 C and 1.8 V through the test pins and measured at",
-             "the corner with the codes held. A status other than met is explained in the",
-             "known limitations.",
+             "the corner with the codes held, except that a row which names a supply or a",
+             "temperature is measured there on the corner's process and passives. A status",
+             "other than met is explained in the known limitations.",
              "",
              ".. list-table::",
              "   :header-rows: 1",
@@ -103,7 +122,7 @@ def main():
             low, high = row.get("min", -math.inf), row.get("max", math.inf)
             held = found and all(low <= value <= high for _, value in found)
             state = "stretch, " + ("met" if held else "missed")
-        lines += [f"   * - {about[0].upper()}{about[1:]}{unit}",
+        lines += [f"   * - {about[0].upper()}{about[1:]}{conditions(row)}{unit}",
                   f"     - {limit_text(row)}"]
         lines += [f"     - {cell}" for cell in cells(row, found)]
         lines.append(f"     - {state}")

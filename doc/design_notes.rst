@@ -496,9 +496,10 @@ lowered the noise while it saved current, and the 2:1 copies had to keep
 their mirror noise (section 1.30). OTA1 was left at its current: its pair is
 the second source, and its gm sets K with C2.
 
-The supply row reads 297.25 nA at slow_cold (``signoff sim
-signoff/rathmo.toml supply --corner slow_cold``, extracted section, trimmed
-F = 19, G = 16), against 400 nA. The stretch of 250 nA at tt is missed by
+The supply row, run at 1.8 V and 27 C on each corner's process and
+passives, reads 297.25 nA at slow_cold (``signoff sim signoff/rathmo.toml
+supply --corner slow_cold``, extracted section, trimmed F = 19, G = 16),
+against 400 nA. The stretch of 250 nA at tt is missed by
 about 14 nA on the extracted section, while the schematic section, which
 trims to F = 11 without its wiring capacitance, reads 242.08 nA. One step
 toward it was tried on the schematic and not adopted: the internal cmfb with

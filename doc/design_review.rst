@@ -199,7 +199,8 @@ Severity is *blocking* where a row of the specification fails on some parts,
      - Section references at a fraction counted in units, ota_fb behind 2:1
        copies, OTA2 at half gm with C1 cut, OTA3 of two units, bias masters at
        a quarter; branch tables before and after in design notes 1.19.
-     - supply row at every corner (297.25 nA at slow_cold), noise row,
+     - supply row at every corner's process (297.25 nA on ss at 1.8 V and
+       27 C), noise row,
        ``benches/blocks/branches.py``
    * - T6
      - A DC leakage of 1 nA from the vcm pin to one rail left the trimmed
