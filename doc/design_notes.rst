@@ -1034,6 +1034,16 @@ machine. At slow_cold the deck reads 30.6 ms (servo 26.6 ms). The ``sense``
 output pulses while the channel settles after power-up (3.4 ms to 34 ms at
 fast_hot and F = 0, with the inputs 5 mV apart), which no row holds.
 
+On a slower machine, where ``python3 -c "sum(range(10**8))"`` takes 3.9 s,
+the deck at fast_hot ran F = 0 in about 36 minutes of wall time during the
+clean-clone ``.ci/run`` of commit 34e4430, among seven other simulations, and
+the bench's time-out of 45 minutes ended it during F = 31, so every start-up
+row had no value at fast_hot and the verdict was SIGNOFF FAIL. Alone on the
+same machine (``signoff sim signoff/rathmo.toml startup --corner fast_hot``)
+F = 0 ended between 31 and 44 minutes after the start, and the same time-out
+ended F = 31. The deck and its step control are unchanged; the bench's
+time-out, which only ends a hung run, is now 180 minutes.
+
 1.37 Trim proof under 300 nA
 ----------------------------
 
