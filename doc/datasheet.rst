@@ -102,7 +102,8 @@ every figure of section 4, and the benches apply them as listed.
      - 1 kOhm, 2 pF pad
      - 1 kOhm in series, 2 pF to vss
    * - Coupling capacitor of each input
-     - 10 MOhm times it well below the start-up time of section 4
+     - large enough that its corner with 10 MOhm, 1/(2 pi x 10 MOhm x C),
+       lies well below the lower band edge of section 4
      - none, the source is coupled directly
    * - Load on vcm
      - gates and the 10 MOhm returns, at most 10 nA
@@ -115,8 +116,9 @@ every figure of section 4, and the benches apply them as listed.
      - in every trim run
 
 Each input settles on vcm with a time constant of 10 MOhm times its coupling
-capacitor, and until the inputs have settled the channel can fail to detect
-the test waveform and draws more than its idle current.
+capacitor, and this settling adds to the start-up time of section 4. Until the
+inputs have settled the channel can fail to detect the test waveform and draws
+more than its idle current.
 
 A DC difference above 5 mV reaches the internal node of S1 with a gain of
 about 9 and uses up the range of its OTA3. ``ten`` must be low in use, where
